@@ -1,0 +1,58 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PACKAGE := $(wildcard tcl/mcml/*.tcl)
+
+# drawn cells, in the order of the architecture
+CELLS := mcml_buf_1
+
+GDS := $(CELLS:%=build/gds/%.gds)
+BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/mcml_site.lef
+BUILT_CDL := $(CELLS:%=build/cdl/%.cdl)
+
+.PHONY: all views signoff test clean commit-views
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: views signoff
+
+views: $(GDS) $(BUILT_LEF) $(BUILT_CDL)
+
+signoff: views
+	signoff run signoff/sg13g2_mcml.toml
+
+test:
+	$(PYTHON_EXE) -m pytest -q tests
+
+# Magic draws the cell and writes its GDS and LEF; KLayout adds EXTBlock.
+build/magic/%.done: cells/%.tcl sizes/%.tcl $(PACKAGE) scripts/build_cell.tcl
+	rm -rf build/magic/$*
+	mkdir -p build/magic/$*
+	MCML_ROOT=. MCML_CELL=$* MCML_BUILD=build/magic/$* \
+	    $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) scripts/build_cell.tcl > build/magic/$*.log 2>&1 \
+	    || { tail -20 build/magic/$*.log; exit 1; }
+	touch $@
+
+build/gds/%.gds: build/magic/%.done scripts/gds_extblock.py
+	mkdir -p build/gds
+	$(PYTHON_EXE) scripts/gds_extblock.py build/magic/$*/gds/$*.gds $@
+
+build/lef/%.lef: build/magic/%.done
+	mkdir -p build/lef
+	cp build/magic/$*/lef/$*.lef $@
+
+build/lef/mcml_site.lef: $(PACKAGE) scripts/write_site_lef.tcl
+	mkdir -p build/lef
+	tclsh scripts/write_site_lef.tcl . $@
+
+build/cdl/%.cdl: cells/%.tcl sizes/%.tcl $(PACKAGE) scripts/write_cdl.tcl
+	tclsh scripts/write_cdl.tcl . $* $@
+
+# Copy the rebuilt views over the committed ones, after a change that moves them.
+commit-views: views
+	cp build/lef/*.lef lef/
+	cp build/cdl/*.cdl cdl/
+
+clean:
+	rm -rf build

@@ -1,0 +1,86 @@
+# Kit rules and frame numbers of sg13g2_mcml (pure Tcl, no Magic needed)
+
+namespace eval mcml {
+    # kit rules in um, from the KLayout deck's sg13g2_tech_default.json
+    variable rule [dict create \
+        act_width      0.15 \
+        act_space      0.21 \
+        gat_width      0.13 \
+        gat_space      0.18 \
+        gat_ext        0.18 \
+        gat_act_space  0.07 \
+        cnt_size       0.16 \
+        cnt_space      0.18 \
+        cnt_act_encl   0.07 \
+        cnt_gat_encl   0.07 \
+        m1_width       0.16 \
+        m1_space       0.18 \
+        m1_area        0.09 \
+        m2_width       0.20 \
+        m2_space       0.21 \
+        m2_area        0.144 \
+        v1_size        0.19 \
+        v1_encl        0.01 \
+        v1_encl_end    0.05 \
+        nw_width       0.62 \
+        nw_space       0.62 \
+        nw_ptap_space  0.24 \
+        nw_ntap_encl   0.24 \
+        nw_ndiff_space 0.31 \
+        rppd_width     0.50 \
+        rppd_length    0.50 \
+    ]
+
+    # smallest contacted finger: one contact with its Activ enclosure on both sides
+    variable mos_wmin 0.30
+    variable mos_lmin 0.13
+
+    # the frame: every number is explained in doc/frame.rst
+    variable frame [dict create \
+        site_width     0.48 \
+        track_pitch    0.42 \
+        height_tracks  44 \
+        rail_width     0.44 \
+        ring_diff      0.30 \
+        ring_metal     0.16 \
+        ptap_top       12.22 \
+        ntap_bottom    13.00 \
+        nwell_bottom   12.61 \
+        nwell_overhang 0.39 \
+        vn_y           0.56 \
+        vn_width       0.30 \
+    ]
+}
+
+proc mcml::rule {name} {
+    variable rule
+    return [dict get $rule $name]
+}
+
+proc mcml::frame {name} {
+    variable frame
+    if {$name eq "height"} {
+        return [expr {[dict get $frame height_tracks] * [dict get $frame track_pitch]}]
+    }
+    return [dict get $frame $name]
+}
+
+# Snap a coordinate to the 5 nm manufacturing grid.
+proc mcml::snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+# Cell width in sites for a width in um, rounded up.
+proc mcml::sites {width} {
+    set site [frame site_width]
+    return [expr {int(ceil($width / $site - 1e-9))}]
+}
+
+# Integers from 'from' below 'to', by 'step' (Tcl 8.6 has no lseq).
+proc mcml::range {from to {step 1}} {
+    set values {}
+    for {set i $from} {$i < $to} {incr i $step} {
+        lappend values $i
+    }
+    return $values
+}

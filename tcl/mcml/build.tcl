@@ -22,6 +22,6 @@ proc mcml::build {cell build} {
     writeall force
 
     gds write [file join $build gds $cell.gds]
-    lef write [file join $build lef $cell.lef]
+    lef write [file join $build lef $cell.lef] -pinonly
     cd $here
 }

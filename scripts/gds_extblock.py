@@ -19,8 +19,10 @@ EXTBLOCK = (111, 0)
 def add_extblock(layout):
     psd = layout.find_layer(*PSD)
     salblock = layout.find_layer(*SALBLOCK)
-    if psd is None or salblock is None:
+    if salblock is None:
         return 0
+    if psd is None:
+        psd = layout.layer(*PSD)
     extblock = layout.layer(*EXTBLOCK)
     added = 0
     for cell in layout.each_cell():

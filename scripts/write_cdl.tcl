@@ -4,8 +4,10 @@ set root [file normalize $root]
 lappend auto_path [file join $root tcl]
 package require mcml
 set mcml::root $root
-source [file join $root cells $cell.tcl]
-if {[catch {mcml::write_schematic $cell $out} message]} {
+if {[catch {
+    source [file join $root cells $cell.tcl]
+    mcml::write_schematic $cell $out
+} message]} {
     puts stderr "write_cdl: $cell: $message"
     exit 1
 }

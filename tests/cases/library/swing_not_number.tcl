@@ -1,0 +1,2 @@
+# library swing that is no number
+swing 0.35V

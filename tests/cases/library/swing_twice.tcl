@@ -1,0 +1,3 @@
+# library swing given twice
+swing 0.35
+swing 0.30

@@ -1,0 +1,102 @@
+import pytest
+
+from conftest import CASES, ROOT, marked
+
+SIZES = CASES / "sizes"
+
+READ = """\
+source [file join $mcml::root cells mcml_buf_1.tcl]
+set failed [catch {mcml::sizes::read [lindex $argv 0] $mcml_buf_1::needs} result]
+puts "RESULT $failed"
+puts "MESSAGE [string map {\\n { }} $result]"
+"""
+
+
+@pytest.fixture
+def read_sizes(tcl):
+    def read(path):
+        code, stdout, stderr = tcl(READ, str(path))
+        assert code == 0, stderr
+        return marked(stdout) == ["1"], " ".join(marked(stdout, "MESSAGE"))
+
+    return read
+
+
+def test_committed_sizes_read(read_sizes):
+    failed, message = read_sizes(ROOT / "sizes" / "mcml_buf_1.tcl")
+    assert not failed, message
+    assert "pair" in message and "tail" in message
+
+
+def test_missing_file_fails(read_sizes, tmp_path):
+    failed, message = read_sizes(tmp_path / "absent.tcl")
+    assert failed
+    assert message.startswith("sizes: cannot read")
+
+
+@pytest.mark.parametrize("case, words", [
+    ("unbalanced_brace", "missing close-brace"),
+    ("unknown_command", 'invalid command name "exec"'),
+    ("unknown_key", "unknown key 'm'"),
+    ("missing_tail", "no device 'tail'"),
+    ("width_under_rule", "under the contacted minimum"),
+    ("length_under_rule", "under the kit's minimum"),
+    ("rppd_width_under_rule", "under Rppd.a"),
+    ("current_negative", "current must be a positive number"),
+    ("current_not_number", "current must be a positive number"),
+    ("device_twice", "device pair is given twice"),
+    ("swing_in_cell", "set once for the library"),
+])
+def test_bad_sizes_fail(read_sizes, case, words):
+    failed, message = read_sizes(SIZES / f"{case}.tcl")
+    assert failed, f"{case} was read"
+    assert message.startswith("sizes:")
+    assert words in message
+
+
+@pytest.mark.parametrize("case", ["width_at_rule", "length_at_rule", "rppd_width_at_rule"])
+def test_sizes_at_rule_read(read_sizes, case):
+    failed, message = read_sizes(SIZES / f"{case}.tcl")
+    assert not failed, message
+
+
+LIBRARY = """\
+set failed [catch {mcml::sizes::library [lindex $argv 0]} result]
+puts "RESULT $failed"
+puts "MESSAGE [string map {\\n { }} $result]"
+"""
+
+
+@pytest.fixture
+def read_library(tcl):
+    def read(path):
+        code, stdout, stderr = tcl(LIBRARY, str(path))
+        assert code == 0, stderr
+        return marked(stdout) == ["1"], " ".join(marked(stdout, "MESSAGE"))
+
+    return read
+
+
+def test_library_swing_reads(read_library):
+    failed, message = read_library(ROOT / "sizes" / "library.tcl")
+    assert not failed, message
+    assert message == "swing 0.35"
+
+
+@pytest.mark.parametrize("case, words", [
+    ("swing_twice", "swing is given twice"),
+    ("no_swing", "has no 'swing'"),
+    ("swing_not_number", "swing must be a positive number"),
+    ("unknown_command", 'invalid command name "vdd"'),
+])
+def test_bad_library_fails(read_library, case, words):
+    failed, message = read_library(CASES / "library" / f"{case}.tcl")
+    assert failed, f"{case} was read"
+    assert message.startswith("sizes:")
+    assert words in message
+
+
+def test_missing_library_fails(read_library, tmp_path):
+    failed, message = read_library(tmp_path / "absent.tcl")
+    assert failed
+    assert message.startswith("sizes: cannot read")

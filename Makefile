@@ -23,7 +23,7 @@ signoff: views
 	signoff run signoff/sg13g2_mcml.toml
 
 test:
-	$(PYTHON_EXE) -m pytest -q tests
+	python3 -m pytest -q tests
 
 # Magic draws the cell and writes its GDS and LEF; KLayout adds EXTBlock.
 build/magic/%.done: cells/%.tcl sizes/%.tcl $(PACKAGE) scripts/build_cell.tcl

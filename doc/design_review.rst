@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed once before any design work (findings R1 to R10), and a second reading of the plan and the specification found four more cases (C1 to C4).
+This table keeps each finding with the case that fails, how bad it is, what was done about it, and the test or run that covers it.
+A finding that nothing covers yet names its row on ``signoff/pending``.
+
+Runs named below:
+
+* ``signoff run signoff/sg13g2_mcml.toml``, the whole sign-off, on the committed sources.
+* ``scripts/run_deck.sh benches/study/headroom_cold.sp``, the schematic of mcml_buf_1 (``cdl/mcml_buf_1.cdl``) at ss, 1.08 V, with worst-case resistors and the stand-in VN fixture, at −40, 25 and 125 °C.
+
+Findings of the plan's review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The thesis's rules (NM ≥ 0.4·ΔV, ΔV below threshold, pair at 2·Lmin) put a delay floor of 145 to 300 ps under a buffer stage at 1.2 V, against 43 to 68 ps for sg13g2_inv_1, and a divider near 3 GHz at best.
+     - purpose of the library
+     - Rules kept with the thesis's own fallback: the sizing loop finds the floor at 2·Lmin and shortens the pair only below it. The divider's 4.5 GHz row binds.
+     - not built: ``unbuilt:review:R1``, ``unbuilt:sizing:mcml_buf_1``, ``sg13g2_mcml:spec:toggle``
+   * - R2
+     - A replica of a one-level cell carries 10 to 12% more current than two-level tails at one VN, and with a VREF that follows VDD the latch swing falls to about 0.23 V at the slow corner.
+     - wrong results
+     - Two-level replica with the cells' own shifter; one-level cells carry an always-on series device; VREF independent of VDD; swing rows for AND2 and the latch.
+     - mcml_buf_1 is drawn with its series device and follower, and lvs matches it (whole sign-off); the replica and the rows are not built: ``unbuilt:review:R2``
+   * - R3
+     - The bias amplifier's NMOS inputs near 0.9 V cannot pull VN down to 0.44 V, so ΔV settles at 0.347 V typical and 0.463 V at ff, 1.32 V, −40 °C.
+     - wrong results
+     - The amplifier drives a PMOS source into a diode-connected tail copy whose gate is VN; the bias bench also runs at ff.
+     - not built: ``unbuilt:review:R3``
+   * - R4
+     - AND2 puts two drains on Y and one on Y_N, so each wire's 50% point moves about 5 ps off the crossing and the arcs check fails.
+     - wrong results
+     - ``mcml::tree`` adds an off dummy to the lighter output; a crossing-skew bench compares both timings.
+     - not built: ``unbuilt:review:R4``, ``unbuilt:bench:crossing_skew``. The buffer's pair gives each output two drain strips of the same size.
+   * - R5
+     - The upper ON device sits near V_DSAT whatever the sizing, and the shift window of 0.15 to 0.45 V was wrong.
+     - blocks the library
+     - The 50 mV rule holds for the tail, shifter and lower pair; the window is 0.25 to 0.40 V; the follower runs at low density.
+     - the buffer's follower shifts by 0.330 V at 125 °C, inside the window, but by 0.403 V at 25 °C and 0.447 V at −40 °C (study run, see C1); the shifter cell is not built: ``unbuilt:review:R5``
+   * - R6
+     - The block listed cells drawn last, so it could not link while only the first four existed.
+     - blocks the library
+     - The block netlist is generated from the drawn cells; undrawn cells stand as ``unbuilt:`` rows.
+     - the configuration lists only mcml_buf_1 and the pending list holds every undrawn cell; the block is not built: ``unbuilt:review:R6``, ``sg13g2_mcml:routed``
+   * - R7
+     - A bias fixture on the cell's VDD doubles its static current and breaks the leakage check.
+     - blocks the library
+     - The fixture has a supply source of its own; leakage is the measured static current of the cell.
+     - the stand-in fixture in ``signoff/sg13g2_mcml.toml`` is fed from its own source ``vfixture``; leakage is not measured yet: ``unbuilt:review:R7``
+   * - R8
+     - A one-site filler whose NWell stops at its edges is 0.48 µm wide, under NW.a.
+     - blocks the library
+     - NWell and pSD reach past both side edges by a fixed overhang.
+     - the frame's NWell reaches 0.39 µm past both edges (``doc/frame.rst``) and the abutment check passes for mcml_buf_1 in every flip (whole sign-off); the filler is not drawn: ``unbuilt:review:R8``
+   * - R9
+     - A datasheet made from ``spec/values.csv`` reads a stale or missing file on a clean build.
+     - wrong results
+     - The datasheet's figures come from the project's own runs inside ``make``.
+     - not built: ``unbuilt:review:R9``, ``unbuilt:view:datasheet``
+   * - R10
+     - The kit's grids at two corners need about 4.3 core-hours of ngspice, and a fault rebuilt with ``make`` repeats it.
+     - blocks CI
+     - 5 × 5 delay grids and 3 × 3 constraint grids; faults rebuild only their cell; CI prints each stage's time.
+     - both faults rebuild only mcml_buf_1 (``make -B build/magic/mcml_buf_1.done build/gds/mcml_buf_1.gds``) and CI prints stage times; the characteriser is not built: ``unbuilt:review:R10``
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - Tail headroom is judged only at 125 °C, but slow silicon that is cooler has less of it, since the shift and the series device's V_GS grow as it cools. The study run confirms it for mcml_buf_1 at its provisional sizes: tail V_DS − V_DSAT is 50.2 mV at 125 °C, 2.2 mV at 25 °C and −28.2 mV at −40 °C (triode), and the swing falls from 0.357 to 0.298 V, while the series device keeps 98 to 279 mV more than it needs.
+     - wrong results
+     - The locked corners cannot change here, so the configuration adds five headroom rows at 50 mV that hold at −40, 25 and 125 °C at each corner. The circuit fix (a shift that does not grow as it cools, or a taller tail budget) belongs to the sizing and bias work.
+     - still open: ``sg13g2_mcml:spec:headroom_buf_tail_margin`` and the four AND2 and latch rows, ``unbuilt:review:C1``
+   * - C2
+     - The sizing loop would pick ΔV per cell, so a buffer sized at 0.35 V driving a latch sized at 0.45 V leaves about 0.23 of the latch's swing as margin, and no check simulates the pair of cells.
+     - wrong results
+     - The swing is one value in ``sizes/library.tcl``. A cell's sizes file that sets its own swing is refused, and every input level in the configuration must be the library's swing.
+     - ``tests/test_sizes.py`` and ``tests/test_levels.py``; ``mcml::size``, the replica and the benches that must read it are not built: ``unbuilt:review:C2``
+   * - C3
+     - With the noise-margin rule the divider needs pairs shorter than 2·Lmin for its 4.5 GHz row, and a ``rule:pair_length`` row for that could never clear, so no release could be cut. Even at L = 0.13 µm the plan's probe reached 4.5 GHz only at NM 0.36·ΔV.
+     - blocks a release
+     - A pair shortened as Section 3.4 of the thesis permits is to be recorded in the datasheet rather than as a pending row, and a latch structure (peaked loads, or a hold pair sized apart) that toggles at 4.5 GHz with NM ≥ 0.4·ΔV is to be simulated before the latch is drawn.
+     - not built: ``unbuilt:review:C3``, ``unbuilt:cell:mcml_latch_1``, ``unbuilt:cell:mcml_div2_1``
+   * - C4
+     - The five locked headroom rows have a minimum of 0 mV where the plan asks for 50 mV, so a tail with 2 mV to spare (mcml_buf_1 at ss, 1.08 V, 25 °C in the study run) would pass.
+     - wrong results
+     - Five rows of the configuration bound the same figures at 50 mV, also cold (see C1), and ``mcml::size`` is to take the same limit as a constraint.
+     - the rows are in ``signoff/sg13g2_mcml.toml`` and stand pending until their benches exist; the sizing constraint is part of ``unbuilt:sizing:mcml_buf_1``; ``unbuilt:review:C4``

@@ -128,3 +128,133 @@ proc mcml::rppd {x y w l} {
 proc mcml::rppd_height {l} {
     return [expr {$l + 0.86}]
 }
+
+# Strip indices of a device: sources are the even strips, drains the odd ones.
+proc mcml::strips_of {device parity} {
+    return [range $parity [expr {[dict get $device nf] + 1}] 2]
+}
+
+proc mcml::stripes {device parity y} {
+    foreach j [strips_of $device $parity] {
+        stripe $device $j $y
+    }
+}
+
+proc mcml::strip_x {device j} {
+    return [lindex [dict get $device strips] $j]
+}
+
+# The tail: L of 1 um or more, its Activ placed so that its gates meet the
+# VN bar under it, its sources down to the VSS rail.
+proc mcml::tail {x size} {
+    dict with size {}
+    if {$l < 1.0 - 1e-9} {
+        error "tail: length $l um is under 1 um, the tail's least length"
+    }
+    set y [snap [expr {[frame vn_y] + 0.15 + [rule gat_ext]}]]
+    set device [nmos $x $y $nf $w $l]
+    stripes $device 0 0
+    return $device
+}
+
+# One poly bar under the gates of the listed devices (all in the tail row),
+# tied to the VN track by a single contact at x.
+proc mcml::vn_gates {devices x} {
+    set vn [frame vn_y]
+    set left [expr {$x - 0.15}]
+    set right [expr {$x + 0.15}]
+    foreach device $devices {
+        set half [expr {[dict get $device l] / 2.0}]
+        set left [expr {min($left, [lindex [dict get $device fingers] 0] - $half)}]
+        set right [expr {max($right, [lindex [dict get $device fingers] end] + $half)}]
+    }
+    foreach device $devices {
+        set centre [gate_bar $device [range 0 [dict get $device nf]] s 0 $left $right]
+        if {abs($centre - $vn) > 1e-6} {
+            error "vn_gates: a device's gate bar lies at $centre, not on the VN track at $vn"
+        }
+    }
+    polycontact $x $vn
+    via1 $x $vn
+}
+
+# The always-on series device: its gates on a bar under it that reaches
+# left to a contact at x.
+proc mcml::series {x y size contact_x} {
+    dict with size {}
+    set device [nmos $x $y $nf $w $l]
+    set bar [gate_bar $device [range 0 $nf] s 0 [expr {$contact_x - 0.15}] ""]
+    polycontact $contact_x $bar
+    dict set device bar $bar
+    return $device
+}
+
+# A matched pair of nf fingers a side, interdigitated on one Activ. The A
+# gates join on a bar below, the A_N gates on a bar above. The drains of
+# the A side (output Y_N) are joined on Metal2 at a_join, those of the A_N
+# side (output Y) on Metal1 at b_join, which must lie above a_join.
+proc mcml::pair {x y size a_join b_join} {
+    dict with size {}
+    set roles [pair_pattern $nf]
+    set device [nmos $x $y [expr {2 * $nf}] $w $l]
+    set a_fingers [lsearch -all $roles a]
+    set b_fingers [lsearch -all $roles b]
+    dict set device a_bar [gate_bar $device $a_fingers s [rule gat_space]]
+    dict set device b_bar [gate_bar $device $b_fingers n 0]
+
+    set a_drains {}
+    set b_drains {}
+    foreach j [strips_of $device 1] {
+        if {[lindex $roles [expr {$j - 1}]] eq "a"} {
+            lappend a_drains $j
+        } else {
+            lappend b_drains $j
+        }
+    }
+    if {$b_join < $a_join + 0.50} {
+        error "pair: the Metal1 join at $b_join must lie 0.5 um above the Metal2 join at $a_join"
+    }
+    foreach j $a_drains {
+        stripe $device $j [expr {$a_join + 0.155}]
+        via1 [strip_x $device $j] $a_join
+    }
+    rect m2 [expr {[strip_x $device [lindex $a_drains 0]] - 0.155}] [expr {$a_join - 0.15}] \
+        [expr {[strip_x $device [lindex $a_drains end]] + 0.155}] [expr {$a_join + 0.15}]
+    foreach j $b_drains {
+        stripe $device $j [expr {$b_join + 0.155}]
+    }
+    rect m1 [expr {[strip_x $device [lindex $b_drains 0]] - 0.13}] [expr {$b_join - 0.155}] \
+        [expr {[strip_x $device [lindex $b_drains end]] + 0.13}] [expr {$b_join + 0.155}]
+    dict set device a_drains $a_drains
+    dict set device b_drains $b_drains
+    return $device
+}
+
+# One rppd load: segments in series, the first at x = start and the rest
+# 'step' apart, joined head to head on Metal1. The far end of the chain
+# goes to the ntap ring of the load region, whose centre lines are at
+# 'bottom' and 'top'. Returns the first segment, whose bottom head is the
+# output end.
+proc mcml::rppd_load {start step y size bottom top} {
+    dict with size {}
+    set heads {}
+    for {set i 0} {$i < $segments} {incr i} {
+        set cx [expr {$start + $i * $step}]
+        lappend heads [rppd [snap [expr {$cx - $w / 2.0}]] $y $w $l]
+    }
+    for {set i 0} {$i < $segments - 1} {incr i} {
+        set here [lindex $heads $i]
+        set next [lindex $heads [expr {$i + 1}]]
+        set end [expr {$i % 2 ? "bottom" : "top"}]
+        set x0 [expr {min([dict get $here x], [dict get $next x]) - ($w - 0.04) / 2.0}]
+        set x1 [expr {max([dict get $here x], [dict get $next x]) + ($w - 0.04) / 2.0}]
+        rect m1 $x0 [expr {[dict get $here $end] - 0.15}] $x1 [expr {[dict get $here $end] + 0.15}]
+    }
+    set last [lindex $heads end]
+    if {$segments % 2} {
+        rect m1 [expr {[dict get $last x] - 0.13}] [dict get $last top] [expr {[dict get $last x] + 0.13}] $top
+    } else {
+        rect m1 [expr {[dict get $last x] - 0.13}] $bottom [expr {[dict get $last x] + 0.13}] [dict get $last bottom]
+    }
+    return [lindex $heads 0]
+}

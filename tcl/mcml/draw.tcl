@@ -28,6 +28,8 @@ proc mcml::polycontact {x y} {
 }
 
 # Via1 with pads on both metals, wide enough for V1.c1 on every side.
+# The Metal2 pad alone is under M2.d (0.144 um2), so a via1 always lands
+# on a Metal2 line or bar.
 proc mcml::via1 {x y} {
     centred m1 $x $y 0.31 0.31
     centred m2 $x $y 0.31 0.31

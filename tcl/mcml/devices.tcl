@@ -22,8 +22,17 @@ proc mcml::nmos {x y nf w l} {
     set width [expr {$nf * $l + ($nf - 1) * $strip_gap + 2 * $end_strip}]
 
     box values ${x}um [snap [expr {$y - $ext}]]um ${x}um [snap [expr {$y - $ext}]]um
-    magic::gencell sg13g2::sg13_lv_nmos mos[incr serial] \
+    set name mos[incr serial]
+    magic::gencell sg13g2::sg13_lv_nmos $name \
         w $w l $l nf $nf topc 0 botc 0 doports 0 viasrc 0 viadrn 0 viagate 0
+
+    # the strip and finger positions below follow the generator's layout
+    select cell $name
+    lassign [box values] bx0 by0 bx1 by1
+    select clear
+    if {abs(($bx1 - $bx0) - $width) > 0.006 || abs(($by1 - $by0) - ($w + 2 * $ext)) > 0.006} {
+        error "nmos: the generator drew [expr {$bx1 - $bx0}] by [expr {$by1 - $by0}] um, not $width by [expr {$w + 2 * $ext}] um"
+    }
 
     set strips {}
     for {set j 0} {$j <= $nf} {incr j} {
@@ -35,10 +44,6 @@ proc mcml::nmos {x y nf w l} {
     }
     return [dict create x0 $x y0 $y x1 [snap [expr {$x + $width}]] \
         y1 [snap [expr {$y + $w}]] w $w l $l nf $nf strips $strips fingers $fingers]
-}
-
-proc mcml::nmos_width {nf l} {
-    return [expr {$nf * $l + ($nf - 1) * 0.38 + 0.68}]
 }
 
 # Extend the Metal1 of strip j from the device to height y.
@@ -112,9 +117,17 @@ proc mcml::rppd {x y w l} {
     variable serial
     check_rppd $w $l
     box values ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::rppd res[incr serial] \
-        w $w l $l bar 0 guard 0 vias 0 doports 0
+    set name res[incr serial]
+    magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0 vias 0 doports 0
     set head 0.43
+
+    # the head positions below follow the generator's layout
+    select cell $name
+    lassign [box values] bx0 by0 bx1 by1
+    select clear
+    if {abs(($bx1 - $bx0) - $w) > 0.006 || abs(($by1 - $by0) - ($l + 2 * $head)) > 0.006} {
+        error "rppd: the generator drew [expr {$bx1 - $bx0}] by [expr {$by1 - $by0}] um, not $w by [expr {$l + 2 * $head}] um"
+    }
     set cx [snap [expr {$x + $w / 2.0}]]
     set bottom [snap [expr {$y + 0.15}]]
     set top [snap [expr {$y + $l + 2 * $head - 0.15}]]

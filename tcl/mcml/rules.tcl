@@ -3,30 +3,8 @@
 namespace eval mcml {
     # kit rules in um, from the KLayout deck's sg13g2_tech_default.json
     variable rule [dict create \
-        act_width      0.15 \
-        act_space      0.21 \
-        gat_width      0.13 \
-        gat_space      0.18 \
         gat_ext        0.18 \
-        gat_act_space  0.07 \
-        cnt_size       0.16 \
-        cnt_space      0.18 \
-        cnt_act_encl   0.07 \
-        cnt_gat_encl   0.07 \
-        m1_width       0.16 \
-        m1_space       0.18 \
-        m1_area        0.09 \
-        m2_width       0.20 \
-        m2_space       0.21 \
-        m2_area        0.144 \
-        v1_size        0.19 \
-        v1_encl        0.01 \
-        v1_encl_end    0.05 \
-        nw_width       0.62 \
-        nw_space       0.62 \
-        nw_ptap_space  0.24 \
-        nw_ntap_encl   0.24 \
-        nw_ndiff_space 0.31 \
+        gat_space      0.18 \
         rppd_width     0.50 \
         rppd_length    0.50 \
     ]

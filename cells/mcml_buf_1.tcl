@@ -128,10 +128,13 @@ proc mcml_buf_1::layout {} {
         [expr {[mcml::strip_x $pair 3] - 0.13 - 0.18}] [expr {$y_n_y + 0.155}]]
     mcml::rect m1 {*}$y_n_pin
 
-    # Y pin: the Metal1 join itself
+    # Y pin: the Metal1 join, grown left over the Metal2 track next to Y_N's
+    set y_track [expr {[mcml::pin_track [lindex $y_n_pin 0] [lindex $y_n_pin 2]] + [mcml::frame site_width]}]
     set b_drains [dict get $pair b_drains]
-    set y_pin [list [expr {[mcml::strip_x $pair [lindex $b_drains 0]] - 0.13}] [expr {$y_y - 0.155}] \
+    set y_pin [list [expr {min([mcml::strip_x $pair [lindex $b_drains 0]] - 0.13, $y_track - 0.105)}] \
+        [expr {$y_y - 0.155}] \
         [expr {[mcml::strip_x $pair [lindex $b_drains end]] + 0.13}] [expr {$y_y + 0.155}]]
+    mcml::rect m1 {*}$y_pin
 
     # loads: the Y chain right of the pair's centre, the Y_N chain left of it
     set pitch 0.72

@@ -44,3 +44,14 @@ proc mcml::pin {name layer x0 y0 x1 y1 index use class} {
     port use $use
     port class $class
 }
+
+# The first Metal2 track (x = j * 0.48) over which a via1 fits in a Metal1
+# pin from x0 to x1, with V1.c (0.01) at its sides.
+proc mcml::pin_track {x0 x1} {
+    set site [frame site_width]
+    set x [expr {ceil(($x0 + 0.105) / $site - 1e-9) * $site}]
+    if {$x + 0.105 > $x1 + 1e-9} {
+        error "pin_track: no Metal2 track fits a via1 between $x0 and $x1"
+    }
+    return [snap $x]
+}

@@ -12,14 +12,19 @@ puts "MESSAGE [string map {\\n { }} $result]"
 """
 
 
-@pytest.fixture
-def read_sizes(tcl):
+# (failed, message) of a reader script run on one file
+def reader(tcl, script):
     def read(path):
-        code, stdout, stderr = tcl(READ, str(path))
+        code, stdout, stderr = tcl(script, str(path))
         assert code == 0, stderr
         return marked(stdout) == ["1"], " ".join(marked(stdout, "MESSAGE"))
 
     return read
+
+
+@pytest.fixture
+def read_sizes(tcl):
+    return reader(tcl, READ)
 
 
 def test_committed_sizes_read(read_sizes):
@@ -69,12 +74,7 @@ puts "MESSAGE [string map {\\n { }} $result]"
 
 @pytest.fixture
 def read_library(tcl):
-    def read(path):
-        code, stdout, stderr = tcl(LIBRARY, str(path))
-        assert code == 0, stderr
-        return marked(stdout) == ["1"], " ".join(marked(stdout, "MESSAGE"))
-
-    return read
+    return reader(tcl, LIBRARY)
 
 
 def test_library_swing_reads(read_library):

@@ -9,6 +9,8 @@ Runs named below:
 
 * ``signoff run signoff/sg13g2_mcml.toml``, the whole sign-off, on the committed sources.
 * ``scripts/run_deck.sh benches/study/headroom_cold.sp``, the schematic of mcml_buf_1 (``cdl/mcml_buf_1.cdl``) at ss, 1.08 V, with worst-case resistors and the stand-in VN fixture, at −40, 25 and 125 °C.
+* ``scripts/run_deck.sh benches/study/headroom_replica.sp``, the same with VN set at each temperature for a swing of exactly 0.35 V, as mcml_bias is to hold it.
+* ``scripts/run_deck.sh benches/study/follower_settle.sp``, the buffer's follower alone at ss, 1.08 V, driving one series-device gate, at the buffer's sink current (1.8 µA) and at 0.45·I_S (22.5 µA).
 
 Findings of the plan's review
 -----------------------------
@@ -105,3 +107,35 @@ Cases from the second reading
      - wrong results
      - Five rows of the configuration bound the same figures at 50 mV, also cold (see C1), and ``mcml::size`` is to take the same limit as a constraint.
      - the rows are in ``signoff/sg13g2_mcml.toml`` and stand pending until their benches exist; the sizing constraint is part of ``unbuilt:sizing:mcml_buf_1``; ``unbuilt:review:C4``
+
+Review of the first frame and cell
+----------------------------------
+
+The frame and mcml_buf_1 changed the plan in places (an 18.48 µm frame, a source follower for the series gate, one library swing, the 50 mV rows, pins on track crossings).
+One fresh reading of the plan and these changes hunted for faults, with schematic runs, and found three.
+The project's study decks above repeat its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The follower's shift falls by about 0.75 mV/K, from 0.453 V at −40 °C to 0.329 V at 125 °C, so at ss the tail and the series device cannot both keep 50 mV above V_DSAT over temperature at the provisional sizes. With VN set for a 0.35 V swing the tail has −50.6, −8.0 and 53.8 mV at −40, 25 and 125 °C, while the series device has 276, 210 and 99 mV (``headroom_replica.sp``). Straight-line estimates put the shift that serves both between 0.28 and 0.33 V over the whole range, narrower than the plan's 0.25 to 0.40 V. In the review's own resizing runs, which are not kept in the project, only a tail four times as wide reached 50 mV at both ends, with no margin.
+     - blocks the library
+     - A study of the level shift over temperature before AND2 and the latch are drawn, aiming at 70 mV of schematic margin so that extraction cannot take it all. The cold rows stay.
+     - still open: ``unbuilt:study:shifter``, ``unbuilt:review:D1``, and the headroom rows of C1
+   * - D2
+     - The stand-in fixture's diode copy of the tail runs at V_DS = VN, about 0.42 to 0.46 V, while the cell's tail runs at 0.11 to 0.28 V, so the tail carries 39.9, 43.6 and 47.3 µA at −40, 25 and 125 °C at ss rather than 50 µA (``headroom_cold.sp``). The fixture's swings of 0.298 to 0.357 V are the fixture's, and it hides the worst headroom: with the swing held at 0.35 V the cold tail falls from −28.2 to −50.6 mV.
+     - wrong results
+     - Judge headroom and swing with VN held for the library swing (as ``headroom_replica.sp`` does), report the tail current as measured, and replace the stand-in by mcml_bias.
+     - still open: ``unbuilt:review:D2``, ``unbuilt:cell:mcml_bias``
+   * - D3
+     - The buffer's follower is a DC bias, too slow to be the shifter of a lower-level input. At its 1.8 µA sink it takes 1.7, 1.9 and 2.5 ns to make 90% of its fall into one 8 µm gate; at 22.5 µA it takes 0.14 to 0.18 ns, but its shift grows to 0.528, 0.495 and 0.440 V (``follower_settle.sp``), which puts the buffer's tail in triode. So either the two-level cells copy the buffer's follower and are too slow, or the buffer stops copying their stack and one VN no longer gives every cell the same current.
+     - blocks the library
+     - Define the shifter once for the library (widths, length, sink ratio) in the same study as D1, including the latch's clock edge rate, and let the buffer's series gate come from that shifter. Add a bench that compares the tail currents of the buffer and AND2 at one VN.
+     - still open: ``unbuilt:study:shifter``, ``unbuilt:review:D3``

@@ -15,14 +15,15 @@ xdut A A_N Y Y_N VDD VSS VN mcml_buf_1
 
 .control
 foreach t -40 25 125
+  echo "temp_c = $t"
   option temp=$t
   op
   let tail_mv = 1000 * (@n.xdut.xmt.nsg13_lv_nmos[vds] - @n.xdut.xmt.nsg13_lv_nmos[vdss])
   let series_mv = 1000 * (@n.xdut.xms.nsg13_lv_nmos[vds] - @n.xdut.xms.nsg13_lv_nmos[vdss])
   let shift_v = v(VDD) - v(xdut.SH)
   let dv = v(Y) - v(Y_N)
-  echo "temp_c = $t"
-  print tail_mv series_mv shift_v dv
+  let tail_ua = 1e6 * @n.xdut.xmt.nsg13_lv_nmos[ids]
+  print tail_mv series_mv shift_v dv tail_ua
 end
 .endc
 .end

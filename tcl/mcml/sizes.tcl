@@ -6,23 +6,8 @@ namespace eval mcml::sizes {}
 # the size commands, and check every value against the kit's rules.
 # required: the device names that the cell needs
 proc mcml::sizes::read {path required} {
-    if {![file readable $path]} {
-        error "sizes: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
-
-    set reader [interp create -safe]
-    set result [dict create devices {} file $path]
-    foreach command {device load current swing provisional} {
-        interp alias $reader $command {} mcml::sizes::take_$command result
-    }
-    set failed [catch {$reader eval $text} message]
-    interp delete $reader
-    if {$failed} {
-        error "sizes: $path: $message"
-    }
+    set result [evaluate $path [dict create devices {} file $path] \
+        {device take_device load take_load current take_current swing take_swing provisional take_provisional}]
 
     foreach name $required {
         if {![dict exists $result devices $name]} {
@@ -36,6 +21,28 @@ proc mcml::sizes::read {path required} {
     }
     if {![dict exists $result provisional]} {
         dict set result provisional ""
+    }
+    return $result
+}
+
+# Evaluate a sizes file in a safe interpreter whose only commands are the
+# given handlers, each of which adds to the result dictionary.
+proc mcml::sizes::evaluate {path result handlers} {
+    if {![file readable $path]} {
+        error "sizes: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+
+    set reader [interp create -safe]
+    dict for {command handler} $handlers {
+        interp alias $reader $command {} mcml::sizes::$handler result
+    }
+    set failed [catch {$reader eval $text} message]
+    interp delete $reader
+    if {$failed} {
+        error "sizes: $path: $message"
     }
     return $result
 }
@@ -114,20 +121,7 @@ proc mcml::sizes::take_swing {resultVar value} {
 }
 
 proc mcml::sizes::library {path} {
-    if {![file readable $path]} {
-        error "sizes: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
-    set reader [interp create -safe]
-    set result [dict create]
-    interp alias $reader swing {} mcml::sizes::take_library_swing result
-    set failed [catch {$reader eval $text} message]
-    interp delete $reader
-    if {$failed} {
-        error "sizes: $path: $message"
-    }
+    set result [evaluate $path [dict create] {swing take_library_swing}]
     if {![dict exists $result swing]} {
         error "sizes: $path has no 'swing'"
     }

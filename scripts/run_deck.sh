@@ -8,7 +8,8 @@ root=$(pwd)
 run=build/study/$name
 rm -rf "$run"
 mkdir -p "$run"
-cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$run/"
+# one OpenMP thread: the kit's .spiceinit leaves ngspice at two
+{ echo "set num_threads=1"; cat "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"; } > "$run/.spiceinit"
 sed "s|@ROOT@|$root|g" "$deck" > "$run/$name.sp"
 cd "$run"
 PDK=ihp-sg13g2 OMP_NUM_THREADS=1 timeout 600 ngspice -b "$name.sp" > "$name.out" 2>&1 || {

@@ -10,6 +10,8 @@ CELLS := mcml_buf_1
 GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/mcml_site.lef
 BUILT_CDL := $(CELLS:%=build/cdl/%.cdl)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CONFIG := signoff/sg13g2_mcml.toml signoff/sg13g2_mcml.limits.toml
 
 .PHONY: all views signoff test clean commit-views
 .DELETE_ON_ERROR:
@@ -17,7 +19,7 @@ BUILT_CDL := $(CELLS:%=build/cdl/%.cdl)
 
 all: views signoff
 
-views: $(GDS) $(BUILT_LEF) $(BUILT_CDL)
+views: $(GDS) $(BUILT_LEF) $(BUILT_CDL) build/characterise.done
 
 signoff: views
 	signoff run signoff/sg13g2_mcml.toml
@@ -49,10 +51,23 @@ build/lef/mcml_site.lef: $(PACKAGE) scripts/write_site_lef.tcl
 build/cdl/%.cdl: cells/%.tcl sizes/%.tcl $(PACKAGE) scripts/write_cdl.tcl
 	tclsh scripts/write_cdl.tcl . $* $@
 
+# signoff's own extraction: the netlist that its checks simulate
+build/extracted/%.spice: build/gds/%.gds cdl/%.cdl $(CONFIG)
+	signoff extract signoff/sg13g2_mcml.toml $*
+
+# Liberty of every corner and the Verilog models, from the extracted cells
+build/characterise.done: $(EXTRACTED) $(BUILT_LEF) $(CELLS:%=cells/%.tcl) sizes/library.tcl \
+        $(PACKAGE) scripts/characterise.tcl $(CONFIG)
+	rm -rf build/lib build/verilog build/characterise
+	tclsh scripts/characterise.tcl . signoff/sg13g2_mcml.toml build
+	touch $@
+
 # Copy the rebuilt views over the committed ones, after a change that moves them.
 commit-views: views
 	cp build/lef/*.lef lef/
 	cp build/cdl/*.cdl cdl/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 clean:
 	rm -rf build

@@ -9,6 +9,14 @@ proc mcml_buf_1::ports {} {
     return {A A_N Y Y_N VDD VSS VN}
 }
 
+# input pairs, and output pairs with the function of the true wire
+proc mcml_buf_1::logic {} {
+    return {
+        pairs {{A A_N}}
+        outputs {{Y Y_N A}}
+    }
+}
+
 proc mcml_buf_1::sizes {} {
     variable needs
     return [mcml::sizes::read [file join $::mcml::root sizes mcml_buf_1.tcl] $needs]

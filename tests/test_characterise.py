@@ -1,0 +1,363 @@
+import os
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+import benchdeck
+from conftest import CASES, PDK_ROOT, ROOT, marked
+
+CHARACTERISE = CASES / "characterise"
+MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+CATCH = """
+} message]
+puts "RESULT $failed"
+puts "MESSAGE [string map {\\n { }} $message]"
+"""
+
+
+def outcome(tcl, body, *arguments, timeout=30):
+    script = "cd $mcml::root\nset failed [catch {" + body + CATCH
+    code, stdout, stderr = tcl(script, *arguments, timeout=timeout)
+    assert code == 0, stderr
+    return marked(stdout) == ["1"], " ".join(marked(stdout, "MESSAGE"))
+
+
+# corners
+
+def test_locked_corners_are_all_read(tcl):
+    failed, message = outcome(tcl, """
+        set config [mcml::characterise::configuration signoff/sg13g2_mcml.toml]
+        set names {}
+        foreach corner [mcml::characterise::corners $config] {
+            lappend names [dict get $corner name]/[dict get $corner process]/[dict get $corner vdd]/[dict get $corner temp]/[dict get $corner res]
+        }
+        error $names
+    """)
+    assert failed
+    assert message.split() == [
+        "typ_1p20V_25C/tt/1.2/25/typ",
+        "slow_1p08V_125C/ss/1.08/125/wcs",
+        "slow_1p08V_m40C/ss/1.08/-40/wcs",
+        "fast_1p32V_m40C/ff/1.32/-40/bcs",
+    ]
+
+
+def test_included_corners_merge_by_name(tcl):
+    failed, message = outcome(tcl, """
+        set config [mcml::characterise::configuration tests/cases/characterise/include.toml]
+        set corners [mcml::characterise::corners $config]
+        error "[llength $corners] [dict get [lindex $corners 0] lib] [dict get [lindex $corners 1] cap] [string trim [mcml::characterise::fixture $config]]"
+    """)
+    assert failed
+    assert message == "2 lib/typ.lib typ vfixture fixture_vdd 0 1.2"
+
+
+@pytest.mark.parametrize("case, words", [
+    ("no_temp", "has no 'temp'"),
+    ("bad_process", "unknown process 'sss'"),
+    ("vdd_not_number", "vdd that is not a number"),
+    ("no_corner", "has no corner"),
+    ("garbled", "not valid TOML"),
+    ("missing", "cannot read"),
+])
+def test_bad_corners_fail(tcl, case, words):
+    failed, message = outcome(tcl, f"""
+        mcml::characterise::corners [mcml::characterise::configuration tests/cases/characterise/{case}.toml]
+    """)
+    assert failed and words in message, message
+
+
+# measurement lines
+
+def test_figures_are_read(tcl):
+    failed, message = outcome(tcl, r"""
+        set text "in_1                =  8.333333e-11\nnoise\nout_1 = 1.6785E-10\n"
+        error [mcml::characterise::figures $text {in_1 out_1} run]
+    """)
+    assert failed and message == "in_1 8.333333e-11 out_1 1.6785E-10"
+
+
+@pytest.mark.parametrize("text, words", [
+    (r"in_1 = 8.3e-11\n", "printed no 'out_1'"),
+    (r"in_1 = 8.3e-11\nout_1 = 1.6e-1O\n", "'out_1 = 1.6e-1O', not a number"),
+    (r"in_1 = 8.3e-11\nout_1 = failed\n", "not a number"),
+    ("", "printed no 'in_1'"),
+])
+def test_missing_or_garbled_figures_fail(tcl, text, words):
+    failed, message = outcome(tcl, f"""
+        mcml::characterise::figures "{text}" {{in_1 out_1}} run
+    """)
+    assert failed and words in message, message
+
+
+# logic
+
+@pytest.mark.parametrize("function, state, value", [
+    ("A", "A 1", 1),
+    ("!A", "A 1", 0),
+    ("A&B", "A 1 B 0", 0),
+    ("A&B", "A 1 B 1", 1),
+    ("A|B", "A 0 B 1", 1),
+    ("!(A^B)", "A 1 B 0", 0),
+])
+def test_functions_evaluate(tcl, function, state, value):
+    failed, message = outcome(tcl, f"error [mcml::characterise::evaluate {{{function}}} {{{state}}}]")
+    assert failed and message == str(value)
+
+
+def test_function_with_other_operators_fails(tcl):
+    failed, message = outcome(tcl, "mcml::characterise::evaluate {A + B} {A 1 B 1}")
+    assert failed and "uses more than" in message
+
+
+def test_buffer_arc_follows_its_input(tcl):
+    failed, message = outcome(tcl, """
+        set arc [lindex [mcml::characterise::arcs {{A A_N}} {{Y Y_N A}}] 0]
+        error "[dict get $arc pair] [dict get $arc output_pair] [dict get $arc follows] [llength [dict get $arc sides]]"
+    """)
+    assert failed and message == "A A_N Y Y_N 1 0"
+
+
+def test_inverting_arc_does_not_follow(tcl):
+    failed, message = outcome(tcl, """
+        set arc [lindex [mcml::characterise::arcs {{A A_N}} {{Y Y_N !A}}] 0]
+        error [dict get $arc follows]
+    """)
+    assert failed and message == "0"
+
+
+def test_and_arcs_hold_the_other_input_high(tcl):
+    failed, message = outcome(tcl, """
+        set result {}
+        foreach arc [mcml::characterise::arcs {{A A_N} {B B_N}} {{Y Y_N A&B}}] {
+            lappend result "[lindex [dict get $arc pair] 0]:[dict get $arc sides]"
+        }
+        error [join $result ,]
+    """)
+    assert failed and message == "A:{{B B_N} 1},B:{{A A_N} 1}"
+
+
+def test_arc_under_two_side_states_is_refused(tcl):
+    failed, message = outcome(tcl, "mcml::characterise::arcs {{A A_N} {B B_N}} {{Y Y_N A^B}}")
+    assert failed and "2 side states" in message
+
+
+# settling and grid points
+
+GRID_TEXT = {
+    "in_1": 1.0e-10, "in_2": 2.1e-09, "out_1": 2.0e-10, "out_2": 2.25e-09,
+    "supply_1": -1.2e-13, "supply_2": -1.2e-13,
+    "charge_true_1": -5.6e-15, "charge_true_2": 5.6e-15,
+    "charge_complement_1": 5.4e-15, "charge_complement_2": -5.4e-15,
+    "window_1": 2.0e-09, "window_2": 2.0e-09,
+    "y_start": 0.85, "y_middle": 1.2, "y_end": 0.85,
+    "y_n_start": 1.2, "y_n_middle": 0.85, "y_n_end": 1.2,
+    "y_t20_1": 1.5e-10, "y_t80_1": 3.5e-10, "y_t20_2": 2.15e-09, "y_t80_2": 2.4e-09,
+    "y_n_t20_1": 1.4e-10, "y_n_t80_1": 3.2e-10, "y_n_t20_2": 2.2e-09, "y_n_t80_2": 2.45e-09,
+}
+
+GRID_POINT = """
+set arc [dict create pair {A A_N} output_pair {Y Y_N} sides {} follows 1]
+set static {power_0 6.0e-5 power_1 6.2e-5 level_0_y 0.85 level_0_y_n 1.2 level_1_y 1.2 level_1_y_n 0.85}
+set states [mcml::characterise::states {{A A_N}}]
+set point [mcml::characterise::grid_point [lindex $argv 0] run $arc $static $states {Y Y_N} 0.35 1.2 0.005]
+error [dict map {name value} $point {format %.6g $value}]
+"""
+
+
+def grid_text(**changes):
+    values = dict(GRID_TEXT, **changes)
+    return "\n".join(f"{name} = {value}" for name, value in values.items()) + "\n"
+
+
+def test_grid_point_figures(tcl):
+    failed, message = outcome(tcl, GRID_POINT, grid_text())
+    assert failed
+    point = dict(zip(message.split()[::2], map(float, message.split()[1::2])))
+
+    assert point["delay_1"] == pytest.approx(1.0e-10)
+    assert point["delay_2"] == pytest.approx(1.5e-10)
+    assert point["true_transition_1"] == pytest.approx(2.0e-10)
+    assert point["true_transition_2"] == pytest.approx(2.5e-10)
+    assert point["complement_transition_1"] == pytest.approx(1.8e-10)
+    assert point["true_capacitance_1"] == pytest.approx(5.6e-15 / 0.35)
+    # supplies less the state after the edge less C·VDD² of both wires' half
+    assert point["energy_1"] == pytest.approx(1.2 * 1.2e-13 - 6.2e-5 * 2e-9 - 0.005e-12 * 1.44)
+    assert point["energy_2"] == pytest.approx(1.2 * 1.2e-13 - 6.0e-5 * 2e-9 - 0.005e-12 * 1.44)
+
+
+# 0.5% of a 0.35 V swing is 1.75 mV
+@pytest.mark.parametrize("name, level, settled", [
+    ("y_middle", 1.2 - 0.0017, True),
+    ("y_middle", 1.2 - 0.0018, False),
+    ("y_n_end", 1.2 + 0.0018, False),
+    ("y_start", 0.85 + 0.0018, False),
+])
+def test_unsettled_output_fails(tcl, name, level, settled):
+    failed, message = outcome(tcl, GRID_POINT, grid_text(**{name: level}))
+    assert failed
+    assert ("not settled" in message) != settled, message
+
+
+def test_negative_delay_fails(tcl):
+    failed, message = outcome(tcl, GRID_POINT, grid_text(out_1=0.9e-10))
+    assert failed and "delay_1" in message and "not positive" in message
+
+
+def test_missing_grid_figure_fails(tcl):
+    text = grid_text().replace("y_n_t80_2", "y_n_t80_x")
+    failed, message = outcome(tcl, GRID_POINT, text)
+    assert failed and "printed no 'y_n_t80_2'" in message
+
+
+# Liberty writer: which edge lands in which table
+
+LIBERTY = """
+set corner {name typ_1p20V_25C process tt vdd 1.2 temp 25 res typ cap typ}
+set point {delay_1 1e-9 delay_2 2e-9 true_transition_1 3e-9 true_transition_2 4e-9
+    complement_transition_1 5e-9 complement_transition_2 6e-9 energy_1 -7e-12 energy_2 -8e-12
+    true_capacitance_1 1e-14 true_capacitance_2 2e-14 complement_capacitance_1 3e-14 complement_capacitance_2 4e-14}
+set points [dict create 0.1 [dict create 0.01 $point]]
+set arc [dict create pair {A A_N} output_pair {Y Y_N} sides {} follows [lindex $argv 0] function A]
+set cell {name cell pairs {{A A_N}} outputs {{Y Y_N A}} area 1.0}
+set static {power_0 6.0e-5 power_1 6.2e-5}
+set results [dict create cell [dict create typ_1p20V_25C [dict create static $static arcs [dict create A_Y [dict create arc $arc points $points]]]]]
+puts [mcml::liberty::write $corner [list $cell] $results test]
+"""
+
+
+def liberty_arcs(text):
+    arcs = {}
+    for pin, body in re.findall(r"pin \((\w+)\) \{(.*?)\n    \}", text, re.S):
+        for related, sense, tables in re.findall(
+                r'related_pin : "(\w+)";\s*timing_sense : (\w+);.*?\n(.*?)\n      \}', body, re.S):
+            values = {kind: float(value) for kind, value in
+                      re.findall(r"(\w+) \(delay_5x5\) \{.*?\"(\S+)\" \\", tables, re.S)}
+            arcs[(related, pin)] = (sense, values)
+    return arcs
+
+
+@pytest.mark.parametrize("follows", [1, 0])
+def test_liberty_puts_each_edge_in_its_table(tcl, follows):
+    code, stdout, stderr = tcl(LIBERTY, str(follows))
+    assert code == 0, stderr
+    arcs = liberty_arcs(stdout)
+    assert len(arcs) == 4
+
+    # edge 1: A rises, A_N falls; Y rises there when the arc follows
+    rise, fall = (1.0, 2.0) if follows else (2.0, 1.0)
+    assert arcs[("A", "Y")] == ("positive_unate" if follows else "negative_unate",
+                               {"cell_rise": rise, "rise_transition": 3.0 if follows else 4.0,
+                                "cell_fall": fall, "fall_transition": 4.0 if follows else 3.0})
+    assert arcs[("A_N", "Y")][0] == ("negative_unate" if follows else "positive_unate")
+    assert arcs[("A_N", "Y")][1] == arcs[("A", "Y")][1]
+    assert arcs[("A", "Y_N")] == ("negative_unate" if follows else "positive_unate",
+                                 {"cell_rise": fall, "rise_transition": 6.0 if follows else 5.0,
+                                  "cell_fall": rise, "fall_transition": 5.0 if follows else 6.0})
+
+    # pin capacitance in pF: A rises on edge 1, A_N on edge 2
+    assert re.search(r"pin \(A\) \{.*?rise_capacitance : 0\.01000;\s*fall_capacitance : 0\.02000;", stdout, re.S)
+    assert re.search(r"pin \(A_N\) \{.*?rise_capacitance : 0\.04000;\s*fall_capacitance : 0\.03000;", stdout, re.S)
+    assert "cell_leakage_power : 61000.00000;" in stdout
+
+
+# running ngspice
+
+def test_failed_run_is_named(tcl, tmp_path):
+    failed, message = outcome(tcl, f"""
+        set runs [dict create good "* good\\nv1 1 0 1\\nr1 1 0 1\\n.control\\nop\\necho \\"x = 1\\"\\nquit\\n.endc\\n.end\\n" \\
+            bad "* bad\\nv1 1 0 1\\nr1 1 0 nothing\\n.control\\nop\\nquit\\n.endc\\n.end\\n"]
+        mcml::characterise::run_all $runs {tmp_path / "runs"} 2
+    """, timeout=60)
+    assert failed and "1 runs failed" in message and "bad:" in message and "good:" not in message
+
+
+@pytest.mark.parametrize("jobs", ["0", "two", "-1"])
+def test_bad_job_count_fails(tcl, jobs):
+    os.environ["MCML_JOBS"] = jobs
+    try:
+        failed, message = outcome(tcl, "mcml::characterise::jobs")
+    finally:
+        del os.environ["MCML_JOBS"]
+    assert failed and "MCML_JOBS" in message
+
+
+def test_missing_netlist_fails(tcl, tmp_path):
+    failed, message = outcome(tcl, f"""
+        set config [mcml::characterise::configuration signoff/sg13g2_mcml.toml]
+        set corners [lrange [mcml::characterise::corners $config] 0 0]
+        set cell {{name mcml_buf_1 ports {{A A_N Y Y_N VDD VSS VN}} pairs {{{{A A_N}}}} outputs {{{{Y Y_N A}}}} netlist {tmp_path}/none.spice}}
+        mcml::characterise::cell $cell $corners 0.35 {{}} {tmp_path} 1
+    """)
+    assert failed and "no netlist" in message
+
+
+# one grid point against a second, independent run
+
+def crossing(time, wave, start):
+    index = np.nonzero((time > start) & (np.sign(wave) != np.sign(wave[np.searchsorted(time, start)])))[0][0]
+    t0, t1, v0, v1 = time[index - 1], time[index], wave[index - 1], wave[index]
+    return t0 - v0 * (t1 - t0) / (v1 - v0)
+
+
+def level_time(time, wave, level, start):
+    above = wave > level
+    index = np.nonzero((time > start) & (above != above[np.searchsorted(time, start)]))[0][0]
+    t0, t1, v0, v1 = time[index - 1], time[index], wave[index - 1], wave[index]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def independent_run(folder):
+    folder.mkdir()
+    benchdeck.write_spiceinit(folder)
+    deck = (CHARACTERISE / "independent.sp").read_text()
+    deck = deck.replace("@MODELS@", str(MODELS)).replace("@NETLIST@", str(ROOT / "cdl" / "mcml_buf_1.cdl"))
+    (folder / "run.sp").write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:]
+    data = np.loadtxt(folder / "waves.txt")
+    time, a, a_n, y, y_n = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
+    t_in = crossing(time, a - a_n, 0.9e-9)
+    t_out = crossing(time, y - y_n, 0.9e-9)
+    low, high = np.interp(0.99e-9, time, y), y[-1]
+    t20 = level_time(time, y, low + 0.2 * (high - low), 0.9e-9)
+    t80 = level_time(time, y, low + 0.8 * (high - low), 0.9e-9)
+    return t_out - t_in, t80 - t20
+
+
+CELL_RUN = """
+cd $mcml::root
+set mcml::characterise::slews {0.100}
+set mcml::characterise::loads {0.010 0.050}
+set config [mcml::characterise::configuration signoff/sg13g2_mcml.toml]
+set corners [lrange [mcml::characterise::corners $config] 0 0]
+set cell {name mcml_buf_1 ports {A A_N Y Y_N VDD VSS VN} pairs {{A A_N}} outputs {{Y Y_N A}}}
+dict set cell netlist [file join $mcml::root cdl mcml_buf_1.cdl]
+set results [mcml::characterise::cell $cell $corners 0.35 [mcml::characterise::fixture $config] [lindex $argv 0] 2]
+set point [dict get $results typ_1p20V_25C arcs A_Y points 0.100 0.050]
+puts "RESULT [dict get $point delay_1] [dict get $point true_transition_1]"
+"""
+
+
+def test_one_grid_point_against_an_independent_run(tcl, tmp_path):
+    code, stdout, stderr = tcl(CELL_RUN, str(tmp_path / "characterise"), timeout=300)
+    assert code == 0, stderr
+    delay, transition = map(float, marked(stdout)[0].split())
+
+    expected_delay, expected_transition = independent_run(tmp_path / "independent")
+
+    assert delay == pytest.approx(expected_delay, rel=0.01, abs=1e-12), (delay, expected_delay)
+    assert transition == pytest.approx(expected_transition, rel=0.02), (transition, expected_transition)
+
+
+def test_benches_bias_like_the_configuration():
+    import tomllib
+
+    config = tomllib.loads((ROOT / "signoff" / "sg13g2_mcml.toml").read_text())
+    fixture = config["library"]["fixture"].strip().splitlines()
+    assert (ROOT / "benches" / "vn_standin.sp").read_text().strip().splitlines() == fixture

@@ -1,0 +1,225 @@
+import re
+
+import pytest
+
+import benchdeck
+from conftest import CASES, ROOT
+
+BENCHES = ROOT / "benches"
+SCHEMATIC = ROOT / "cdl" / "mcml_buf_1.cdl"
+STANDIN = CASES / "benches" / "mcml_buf_1_behavioural.sp"
+
+# figures of each deck, and how many times each is printed (once per input state)
+FIGURES = {
+    "swing_buf": (("dv", "vth_margin", "high_v", "low_v"), 2),
+    "gain": (("av",), 1),
+    "cmrr": (("ratio", "adm", "acm"), 1),
+    "headroom_buf": (("tail_mv", "series_mv", "follower_mv", "sink_mv", "pair_mv", "tail_ua"), 2),
+}
+
+# probe copies in each deck, by the sizes file's device name
+PROBES = {
+    "swing_buf": {"pair"},
+    "headroom_buf": {"tail", "series", "follower", "sink", "pair"},
+}
+
+DEVICE = re.compile(r"^device\s+(\w+)\s+nf\s+(\S+)\s+w\s+(\S+)\s+l\s+(\S+)\s*$", re.M)
+PROBE = re.compile(r"^x([a-z]+)\w*\s+(?:\S+\s+){4}sg13_lv_nmos\s+(.*)$", re.M)
+
+
+def microns(text):
+    found = re.fullmatch(r"([0-9.]+)u", text)
+    assert found, f"'{text}' is not a length in microns"
+    return float(found[1])
+
+
+def standin(**values):
+    text = STANDIN.read_text()
+    for name, value in values.items():
+        text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text, count=1)
+        assert count == 1, f"stand-in has no parameter {name}"
+    return text
+
+
+def run(deck, cells, folder, corner="typ_1p20V_25C"):
+    return benchdeck.run(BENCHES / f"{deck}.sp", cells, folder, corner)
+
+
+def close(values, expected, tolerance):
+    return all(abs(value - expected) <= tolerance for value in values)
+
+
+# every deck on the committed schematic at the typical corner
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    cells = SCHEMATIC.read_text()
+    folder = tmp_path_factory.mktemp("schematic")
+    return {deck: run(deck, cells, folder / deck) for deck in FIGURES}
+
+
+@pytest.mark.parametrize("deck", FIGURES)
+def test_deck_prints_every_figure(schematic, deck):
+    names, count = FIGURES[deck]
+    values = schematic[deck]
+    assert set(values) == set(names)
+    for name in names:
+        assert len(values[name]) == count, f"{deck}.{name} printed {len(values[name])} times"
+
+
+def test_swing_on_schematic(schematic):
+    values = schematic["swing_buf"]
+    assert all(0.2 < dv < 0.45 for dv in values["dv"])
+    assert close(values["high_v"], 1.2, 0.02)
+    for high, low, dv in zip(values["high_v"], values["low_v"], values["dv"]):
+        assert abs(high - low - dv) < 1e-6
+    assert all(-0.2 < margin < 0.3 for margin in values["vth_margin"])
+
+    # the schematic is symmetric, so both states agree
+    assert abs(values["dv"][0] - values["dv"][1]) < 1e-3
+
+
+def test_gain_and_cmrr_on_schematic(schematic):
+    av = schematic["gain"]["av"][0]
+    adm, acm, ratio = (schematic["cmrr"][name][0] for name in ("adm", "acm", "ratio"))
+    assert 1 < av < 10
+    assert 0 < acm < adm
+    assert abs(ratio - adm / acm) < 1e-4 * ratio
+
+    # the DC slope and the small-signal gain are taken at the same point
+    assert abs(adm - av) < 0.01 * av
+
+
+def test_headroom_on_schematic(schematic):
+    values = schematic["headroom_buf"]
+    assert all(30 < current < 70 for current in values["tail_ua"])
+    for name in ("tail_mv", "series_mv", "follower_mv", "sink_mv", "pair_mv"):
+        assert all(-300 < value < 1200 for value in values[name]), name
+    assert abs(values["pair_mv"][0] - values["pair_mv"][1]) < 1
+
+
+# Only the schematic keeps the device names, so the probe copies are checked
+# there, on cold slow silicon where the tail is in triode.
+def test_probe_copies_match_own_devices(tmp_path):
+    cells = SCHEMATIC.read_text()
+    corner = "slow_1p08V_m40C"
+    own = benchdeck.run(CASES / "benches" / "mcml_buf_1_own_devices.sp", cells, tmp_path / "own", corner)
+    probed = run("headroom_buf", cells, tmp_path / "headroom", corner)
+    probed["vth_margin"] = run("swing_buf", cells, tmp_path / "swing", corner)["vth_margin"]
+    assert set(own) == set(probed)
+    for name, values in own.items():
+        assert probed[name] == pytest.approx(values, rel=1e-4, abs=1e-6), name
+
+
+def test_decks_leave_temperature_to_signoff():
+    for deck in FIGURES:
+        text = (BENCHES / f"{deck}.sp").read_text().lower()
+        assert not re.search(r"^\s*\.temp|option\w*\s+temp", text, re.M), deck
+
+
+def test_decks_drive_the_library_swing():
+    swing = re.findall(r"^swing\s+(\S+)\s*$", (ROOT / "sizes" / "library.tcl").read_text(), re.M)
+    assert len(swing) == 1
+    for deck in FIGURES:
+        given = re.findall(r"^\.param\s+swing\s*=\s*(\S+)\s*$", (BENCHES / f"{deck}.sp").read_text(), re.M)
+        assert given == swing, deck
+
+
+def probe_mismatches(deck_text, sizes_text):
+    sizes = {name: (int(nf), float(w), float(l)) for name, nf, w, l in DEVICE.findall(sizes_text)}
+    mismatches = []
+    for device, parameters in PROBE.findall(deck_text):
+        given = dict(re.findall(r"(\w+)=(\S+)", parameters))
+        nf, width, length = sizes[device]
+        if (int(given["ng"]) != nf or abs(microns(given["w"]) - nf * width) > 1e-9
+                or abs(microns(given["l"]) - length) > 1e-9):
+            mismatches.append(device)
+    return mismatches
+
+
+@pytest.mark.parametrize("deck", PROBES)
+def test_probe_sizes_follow_sizes_file(deck):
+    text = (BENCHES / f"{deck}.sp").read_text()
+    assert {device for device, _ in PROBE.findall(text)} == PROBES[deck]
+    assert probe_mismatches(text, (ROOT / "sizes" / "mcml_buf_1.tcl").read_text()) == []
+
+
+# same total tail width on fewer fingers, and a wider pair
+@pytest.mark.parametrize("old, new, device", [
+    ("device tail     nf 4 w 3.0 l 1.0", "device tail     nf 2 w 6.0 l 1.0", "tail"),
+    ("device pair     nf 4 w 2.0 l 0.26", "device pair     nf 4 w 2.5 l 0.26", "pair"),
+])
+def test_resize_without_bench_update_fails(old, new, device):
+    sizes = (ROOT / "sizes" / "mcml_buf_1.tcl").read_text()
+    assert old in sizes
+    text = (BENCHES / "headroom_buf.sp").read_text()
+    assert probe_mismatches(text, sizes.replace(old, new)) == [device] * (2 if device == "pair" else 1)
+
+
+# behavioural stand-in: levels, gain and common-mode gain known exactly
+def test_swing_of_standin(tmp_path):
+    values = run("swing_buf", standin(), tmp_path)
+    assert len(values["dv"]) == 2
+    assert close(values["dv"], 0.30, 1e-3)
+    assert close(values["high_v"], 1.2, 1e-3)
+    assert close(values["low_v"], 0.9, 1e-3)
+
+
+# Y_N falls less than Y, so each state has its own swing
+def test_swing_of_unequal_standin(tmp_path):
+    cells = standin(low_yn=0.28)
+    values = run("swing_buf", cells, tmp_path / "swing")
+    assert values["dv"] == pytest.approx([0.28, 0.30], abs=1e-3)
+    assert values["low_v"] == pytest.approx([0.92, 0.90], abs=1e-3)
+    assert values["high_v"] == pytest.approx([1.2, 1.2], abs=1e-3)
+
+    # the ON device's drain is 20 mV higher in the first state
+    headroom = run("headroom_buf", cells, tmp_path / "headroom")
+    first, second = headroom["pair_mv"]
+    assert abs(first - second - 20) < 1
+
+
+@pytest.mark.parametrize("low", [0.245, 0.255])
+def test_swing_either_side_of_row(tmp_path, low):
+    values = run("swing_buf", standin(low_y=low, low_yn=low), tmp_path)
+    assert close(values["dv"], low, 1e-3)
+
+
+@pytest.mark.parametrize("gain", [3.0, 2.38, 2.42])
+def test_gain_of_standin(tmp_path, gain):
+    values = run("gain", standin(gain=gain), tmp_path)
+    assert values["av"] == pytest.approx([gain], rel=0.01)
+    assert (values["av"][0] > 2.4) == (gain > 2.4)
+
+
+@pytest.mark.parametrize("ratio", [25.0, 19.8, 20.2])
+def test_cmrr_of_standin(tmp_path, ratio):
+    values = run("cmrr", standin(gain=3.0, cm_gain=3.0 / ratio), tmp_path)
+    assert values["adm"] == pytest.approx([3.0], rel=0.01)
+    assert values["acm"] == pytest.approx([3.0 / ratio], rel=0.01)
+    assert values["ratio"] == pytest.approx([ratio], rel=0.005)
+    assert (values["ratio"][0] > 20) == (ratio > 20)
+
+
+# garbled and missing input
+@pytest.mark.parametrize("deck", FIGURES)
+def test_cell_without_output_port_fails(tmp_path, deck):
+    cells = SCHEMATIC.read_text().replace("A A_N Y Y_N VDD VSS VN", "A A_N Y VDD VSS VN")
+    assert ".SUBCKT mcml_buf_1 A A_N Y VDD VSS VN" in cells
+    with pytest.raises(benchdeck.BenchError):
+        run(deck, cells, tmp_path)
+
+
+@pytest.mark.parametrize("deck", FIGURES)
+def test_missing_cell_fails(tmp_path, deck):
+    with pytest.raises(benchdeck.BenchError):
+        run(deck, "* no cells\n", tmp_path)
+
+
+@pytest.mark.parametrize("deck", FIGURES)
+def test_unreadable_deck_line_fails(tmp_path, deck):
+    text = (BENCHES / f"{deck}.sp").read_text()
+    assert "vss VSS 0 0\n" in text
+    garbled = tmp_path / f"{deck}.sp"
+    garbled.write_text(text.replace("vss VSS 0 0\n", "vss VSS 0 0\nvbad VSS\n"))
+    with pytest.raises(benchdeck.BenchError):
+        benchdeck.run(garbled, SCHEMATIC.read_text(), tmp_path / "run")

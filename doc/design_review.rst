@@ -43,7 +43,7 @@ Findings of the plan's review
      - AND2 puts two drains on Y and one on Y_N, so each wire's 50% point moves about 5 ps off the crossing and the arcs check fails.
      - wrong results
      - ``mcml::tree`` adds an off dummy to the lighter output; a crossing-skew bench compares both timings.
-     - not built: ``unbuilt:review:R4``, ``unbuilt:bench:crossing_skew``. The buffer's pair gives each output two drain strips of the same size.
+     - the crossing-skew bench (``benches/crossing_skew.sp``, stretch row ``crossing_skew``, whole sign-off) shows that even the buffer, whose pair gives each output two drain strips of the same size, puts each wire's 50% point up to 13.6 ps off the crossing, because the pair's common source dips as the inputs cross (``doc/characterisation.rst``); the arcs it moves past the arcs check stand on ``signoff/pending`` as ``tool:`` rows. The tree mapper's dummies are not built: ``unbuilt:review:R4``
    * - R5
      - The upper ON device sits near V_DSAT whatever the sizing, and the shift window of 0.15 to 0.45 V was wrong.
      - blocks the library
@@ -58,7 +58,7 @@ Findings of the plan's review
      - A bias fixture on the cell's VDD doubles its static current and breaks the leakage check.
      - blocks the library
      - The fixture has a supply source of its own; leakage is the measured static current of the cell.
-     - the stand-in fixture in ``signoff/sg13g2_mcml.toml`` is fed from its own source ``vfixture``; leakage is not measured yet: ``unbuilt:review:R7``
+     - the stand-in fixture in ``signoff/sg13g2_mcml.toml`` is fed from its own source ``vfixture``, and the characteriser's leakage is the measured static VDD power of the extracted cell in each state; the arcs check finds both states and the mean equal to its own runs at every corner (whole sign-off)
    * - R8
      - A one-site filler whose NWell stops at its edges is 0.48 µm wide, under NW.a.
      - blocks the library
@@ -73,7 +73,7 @@ Findings of the plan's review
      - The kit's grids at two corners need about 4.3 core-hours of ngspice, and a fault rebuilt with ``make`` repeats it.
      - blocks CI
      - 5 × 5 delay grids and 3 × 3 constraint grids; faults rebuild only their cell; CI prints each stage's time.
-     - both faults rebuild only mcml_buf_1 (``make -B build/magic/mcml_buf_1.done build/gds/mcml_buf_1.gds``) and CI prints stage times; the characteriser is not built: ``unbuilt:review:R10``
+     - every fault rebuilds only mcml_buf_1 (``make -B build/magic/mcml_buf_1.done build/gds/mcml_buf_1.gds``), CI prints stage times, and the characteriser uses 5 × 5 delay grids and prints its runs and time (``doc/characterisation.rst``). There are no constraint tables yet, since no sequential cell is drawn
 
 Cases from the second reading
 -----------------------------
@@ -139,3 +139,24 @@ The project's study decks above repeat its figures.
      - blocks the library
      - Define the shifter once for the library (widths, length, sink ratio) in the same study as D1, including the latch's clock edge rate, and let the buffer's series gate come from that shifter. Add a bench that compares the tail currents of the buffer and AND2 at one VN.
      - still open: ``unbuilt:study:shifter``, ``unbuilt:review:D3``
+
+Characterisation budget
+-----------------------
+
+Finding E6 of the later reading concerns the characteriser, so it is kept here with the run that covers it.
+Findings E1 to E5 belong to the sizing loop, the shifter study and mcml_bias, and enter this table with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E6
+     - Four corners double the characterisation. A fixed 5 ns window at a 1 ps step took 1.2 s of ngspice per grid point of the extracted buffer, so 16 cells need about 130 core-minutes, over an hour on 2 cores.
+     - blocks CI on small machines
+     - The characteriser sets each run's window from a settling time calibrated per corner and cell, runs on every core, and prints its time. Its budget is 20 core-minutes per corner for the whole library.
+     - ``MCML_JOBS=1 tclsh scripts/characterise.tcl . signoff/sg13g2_mcml.toml OUT`` takes 48 ngspice seconds for mcml_buf_1 at four corners (112 runs, 0.43 s each), about 12 core-seconds per corner and cell, and 25 s on 2 jobs. The kit's .spiceinit leaves ngspice at two OpenMP threads, which spin: on 8 jobs the same runs took 611 ngspice seconds until every run folder got ``set num_threads=1``, and now take 8 s (``doc/characterisation.rst``)

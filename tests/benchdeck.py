@@ -53,6 +53,15 @@ def inline(text):
     return "\n".join(lines) + "\n"
 
 
+def with_parameters(path, **values):
+    """The text of a stand-in netlist with some of its parameters set anew."""
+    text = Path(path).read_text()
+    for name, value in values.items():
+        text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text, count=1)
+        assert count == 1, f"stand-in has no parameter {name}"
+    return text
+
+
 def figures(output):
     values = {}
     for line in output.splitlines():

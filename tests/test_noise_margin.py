@@ -34,11 +34,7 @@ def largest_excess_tanh(gain, points=2_000_001):
 
 
 def standin(**values):
-    text = STANDIN.read_text()
-    for name, value in values.items():
-        text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text, count=1)
-        assert count == 1, f"stand-in has no parameter {name}"
-    return text
+    return benchdeck.with_parameters(STANDIN, **values)
 
 
 def deck_with(tmp_path, old, new):

@@ -179,6 +179,28 @@ proc mcml::characterise::static_deck {job} {
     return "[join $lines \n]\n"
 }
 
+# The cell with its supplies, the switching pair on the given PWL points,
+# the side pairs held, and both output wires loaded alike.
+proc mcml::characterise::circuit {job title true_points complement_points} {
+    dict with job {}
+    lassign [levels $corner $swing] low high
+    lassign $pair true complement
+    set lines [list [header $corner $title] ".include $netlist" $fixture \
+        "vvdd VDD 0 {vdd}" "vvss VSS 0 0" [instance $cell $ports] \
+        "v$true $true 0 pwl($true_points)" "v$complement $complement 0 pwl($complement_points)"]
+    foreach side $sides {
+        lassign $side side_pair bit
+        lassign $side_pair side_true side_complement
+        lappend lines "v$side_true $side_true 0 [expr {$bit ? $high : $low}]"
+        lappend lines "v$side_complement $side_complement 0 [expr {$bit ? $low : $high}]"
+    }
+    foreach output $outputs {
+        lappend lines "cload_$output $output 0 ${load}p"
+    }
+    lappend lines ".option method=gear reltol=1e-4 klu"
+    return $lines
+}
+
 # The transient deck of one grid point: the switching pair rises at t1 and
 # falls at t2, with the side pairs held, and both output wires loaded alike.
 proc mcml::characterise::transient_deck {job} {
@@ -191,25 +213,11 @@ proc mcml::characterise::transient_deck {job} {
     set stop [expr {$t2 + $ramp + $edge}]
     set step [expr {min($largest_step, $stop / 100.0)}]
 
-    set lines [list [header $corner "$cell [join $pair /] at slew $slew ns, load $load pF, [dict get $corner name]"]]
-    lappend lines ".include $netlist" $fixture
-    lappend lines "vvdd VDD 0 {vdd}" "vvss VSS 0 0" [instance $cell $ports]
-
-    lassign $pair true complement
     set rise "0 $low ${t1}n $low [expr {$t1 + $ramp}]n $high ${t2}n $high [expr {$t2 + $ramp}]n $low"
     set fall "0 $high ${t1}n $high [expr {$t1 + $ramp}]n $low ${t2}n $low [expr {$t2 + $ramp}]n $high"
-    lappend lines "v$true $true 0 pwl($rise)" "v$complement $complement 0 pwl($fall)"
-    foreach side $sides {
-        lassign $side side_pair bit
-        lassign $side_pair side_true side_complement
-        lappend lines "v$side_true $side_true 0 [expr {$bit ? $high : $low}]"
-        lappend lines "v$side_complement $side_complement 0 [expr {$bit ? $low : $high}]"
-    }
-    foreach output $outputs {
-        lappend lines "cload_$output $output 0 ${load}p"
-    }
-    lappend lines ".option method=gear reltol=1e-4 klu"
+    set lines [circuit $job "$cell [join $pair /] at slew $slew ns, load $load pF, [dict get $corner name]" $rise $fall]
 
+    lassign $pair true complement
     lassign $output_pair out_true out_complement
     set control [list \
         "tran [format_number ${step}]n [format_number [expr {$stop + 2 * $step}]]n 0 [format_number ${step}]n" \
@@ -259,22 +267,8 @@ proc mcml::characterise::calibration_deck {job} {
     lassign [levels $corner $swing] low high
     set ramp [expr {$slew / 0.6}]
     set t1 0.1
-    set lines [list [header $corner "$cell settling into $load pF, [dict get $corner name]"]]
-    lappend lines ".include $netlist" $fixture
-    lappend lines "vvdd VDD 0 {vdd}" "vvss VSS 0 0" [instance $cell $ports]
-    lassign $pair true complement
-    lappend lines "v$true $true 0 pwl(0 $low ${t1}n $low [expr {$t1 + $ramp}]n $high)"
-    lappend lines "v$complement $complement 0 pwl(0 $high ${t1}n $high [expr {$t1 + $ramp}]n $low)"
-    foreach side $sides {
-        lassign $side side_pair bit
-        lassign $side_pair side_true side_complement
-        lappend lines "v$side_true $side_true 0 [expr {$bit ? $high : $low}]"
-        lappend lines "v$side_complement $side_complement 0 [expr {$bit ? $low : $high}]"
-    }
-    foreach output $outputs {
-        lappend lines "cload_$output $output 0 ${load}p"
-    }
-    lappend lines ".option method=gear reltol=1e-4 klu"
+    set lines [circuit $job "$cell settling into $load pF, [dict get $corner name]" \
+        "0 $low ${t1}n $low [expr {$t1 + $ramp}]n $high" "0 $high ${t1}n $high [expr {$t1 + $ramp}]n $low"]
     lassign $output_pair out_true out_complement
     set direction [expr {$follows ? "rise" : "fall"}]
     set control [list \

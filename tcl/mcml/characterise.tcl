@@ -494,7 +494,6 @@ proc mcml::characterise::grid_name {arc slew load} {
 proc mcml::characterise::cell {cell corners swing fixture folder jobs} {
     variable slews
     variable loads
-    variable settle_share
     set name [dict get $cell name]
     set netlist [file normalize [dict get $cell netlist]]
     if {![file readable $netlist]} {
@@ -605,10 +604,7 @@ proc mcml::characterise::grid_point {text key arc static states outputs swing vd
     }
     foreach {when bit} {start 0 middle 1 end 0} {
         set state [dict merge $sides [dict create $true_pin $bit]]
-        set index [lsearch -exact $states $state]
-        if {$index < 0} {
-            set index [state_index $states $state]
-        }
+        set index [state_index $states $state]
         foreach output [list $out_true $out_complement] {
             set wire [string tolower $output]
             set level [dict get $static level_${index}_$wire]

@@ -28,7 +28,7 @@ test:
 	python3 -m pytest -q tests
 
 # Magic draws the cell and writes its GDS and LEF; KLayout adds EXTBlock.
-build/magic/%.done: cells/%.tcl sizes/%.tcl $(PACKAGE) scripts/build_cell.tcl
+build/magic/%.done: cells/%.tcl sizes/%.tcl sizes/library.tcl $(PACKAGE) scripts/build_cell.tcl
 	rm -rf build/magic/$*
 	mkdir -p build/magic/$*
 	MCML_ROOT=. MCML_CELL=$* MCML_BUILD=build/magic/$* \
@@ -48,7 +48,7 @@ build/lef/mcml_site.lef: $(PACKAGE) scripts/write_site_lef.tcl
 	mkdir -p build/lef
 	tclsh scripts/write_site_lef.tcl . $@
 
-build/cdl/%.cdl: cells/%.tcl sizes/%.tcl $(PACKAGE) scripts/write_cdl.tcl
+build/cdl/%.cdl: cells/%.tcl sizes/%.tcl sizes/library.tcl $(PACKAGE) scripts/write_cdl.tcl
 	tclsh scripts/write_cdl.tcl . $* $@
 
 # signoff's own extraction: the netlist that its checks simulate

@@ -1,6 +1,6 @@
 * mcml_buf_1 common-mode rejection at the crossing, differential over common-mode small-signal gain
 .include $ROOT/benches/vn_standin.sp
-.param swing=0.35
+.param swing=0.30
 
 vdd VDD 0 {vdd}
 vss VSS 0 0

@@ -1,6 +1,6 @@
 * mcml_buf_1 single-wire 50% delay against the differential crossing delay, on every arc, at 5, 25 and 100 fF per output wire
 .include $ROOT/benches/vn_standin.sp
-.param swing=0.35 ramp={100p / 0.6}
+.param swing=0.30 ramp={100p / 0.6}
 
 vdd VDD 0 {vdd}
 vss VSS 0 0

@@ -1,6 +1,6 @@
 * Power of sg13g2_inv_1 and mcml_buf_1 under the same edges and load, and the frequency where they cross
 .include $ROOT/benches/vn_standin.sp
-.param swing=0.35 edge=50p load=10f
+.param swing=0.30 edge=50p load=10f
 
 * The inverter's energy per cycle is C*vdd^2 plus its short-circuit charge,
 * and both are set by the edges and the load, not by the rate, as long as

@@ -1,6 +1,6 @@
 * 5-stage differential ring of mcml_buf_1 at fan-out 1, beside a 5-stage ring of sg13g2_inv_1
 .include $ROOT/benches/vn_standin.sp
-.param swing=0.35
+.param swing=0.30
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
@@ -24,7 +24,8 @@ xinv5 i1 i5 VDD VSS sg13g2_inv_1
 .ic v(r1)={vdd - swing} v(r1_n)={vdd} v(i1)=0
 
 .control
-tran 5p 30n
+* The mcml ring needs its start and eleven periods of about 2.8 ns at ss, 125 C.
+tran 5p 40n
 
 * mcml ring: differential crossings of the third stage, counted from its
 * first swing of 0.1 V so that solver noise about the balanced point at the

@@ -1,8 +1,8 @@
 # mcml_buf_1: Y = A, one level over an always-on series device
 
 namespace eval mcml_buf_1 {
-    variable sites 19
-    variable needs {pair series follower sink tail}
+    variable sites 28
+    variable needs {pair series tail}
 }
 
 proc mcml_buf_1::ports {} {
@@ -19,11 +19,13 @@ proc mcml_buf_1::logic {} {
 
 proc mcml_buf_1::sizes {} {
     variable needs
-    return [mcml::sizes::read [file join $::mcml::root sizes mcml_buf_1.tcl] $needs]
+    set sizes [mcml::sizes::read [file join $::mcml::root sizes mcml_buf_1.tcl] $needs]
+    mcml::sizes::check_tail $sizes [mcml::library]
+    return $sizes
 }
 
 # The schematic: the pair steers the tail current through the series
-# device, whose gate sits one follower drop below VDD, so that the tail
+# device, whose gate sits at the library's shifted level, so that the tail
 # sees the same stack as in a two-level cell.
 proc mcml_buf_1::devices {} {
     set sizes [sizes]
@@ -33,10 +35,9 @@ proc mcml_buf_1::devices {} {
         [mcml::mos MA   sg13_lv_nmos Y_N A   CS  VSS [dict get $device pair]] \
         [mcml::mos MAN  sg13_lv_nmos Y   A_N CS  VSS [dict get $device pair]] \
         [mcml::mos MS   sg13_lv_nmos CS  SH  NT  VSS [dict get $device series]] \
-        [mcml::mos MF   sg13_lv_nmos VDD VDD SH  VSS [dict get $device follower]] \
-        [mcml::mos MB   sg13_lv_nmos SH  VN  VSS VSS [dict get $device sink]] \
         [mcml::mos MT   sg13_lv_nmos NT  VN  VSS VSS [dict get $device tail]] \
     ]
+    lappend list {*}[mcml::shifter_devices S VDD SH]
     lappend list {*}[mcml::load_chain LN Y_N VDD VDD $load]
     lappend list {*}[mcml::load_chain LP Y VDD VDD $load]
     return $list
@@ -50,31 +51,36 @@ proc mcml_buf_1::layout {} {
     set height [mcml::frame height]
     set track [mcml::frame track_pitch]
     set ntap [mcml::frame ntap_bottom]
+    set shifter_size [dict get [mcml::library] shifter]
 
-    # tail row: the follower's sink and the tail share the VN bar
-    set sink [mcml::tail 0.50 [dict get $device sink]]
-    set tail [mcml::tail [mcml::snap [expr {[dict get $sink x1] + 0.62}]] [dict get $device tail]]
+    # rows: the tail row on the VN bar, then the follower and series device
+    set tail_w [dict get $device tail w]
+    set tail_y1 [expr {[mcml::frame vn_y] + 0.15 + [mcml::rule gat_ext] + $tail_w}]
+    set row2 [mcml::snap [expr {$tail_y1 + 0.18 + 0.18 + 0.30 + 0.18}]]
+    set bus_lo [mcml::snap [expr {$tail_y1 - 0.07 + 0.19}]]
+    set bus_hi [expr {$bus_lo + 0.30}]
+    set sh_y [expr {$row2 - [mcml::rule gat_ext] - 0.15}]
+
+    # shifter on the left: sink in the tail row, follower in row 2, its
+    # output bus ending at the series device's gate contact
+    set follower_size [dict get $shifter_size follower]
+    set follower_width [expr {[dict get $follower_size nf] * [dict get $follower_size l] \
+        + ([dict get $follower_size nf] - 1) * 0.38 + 0.68}]
+    set sh_x [mcml::snap [expr {0.50 + $follower_width + 0.30}]]
+    set shifter [mcml::shifter 0.50 $row2 $bus_lo $sh_x [expr {$sh_y + 0.155}]]
+    set sink [dict get $shifter sink]
+
+    # series device right of the contact, the tail under it
+    set series_x [mcml::snap [expr {$sh_x + 0.155 + 0.18 - 0.02}]]
+    set series [mcml::series $series_x $row2 [dict get $device series] $sh_x]
+    if {abs([dict get $series bar] - $sh_y) > 1e-6} {
+        error "mcml_buf_1: the series gate bar lies at [dict get $series bar], not at $sh_y"
+    }
+    set tail [mcml::tail [mcml::snap [expr {$series_x + 0.02}]] [dict get $device tail]]
     if {[dict get $tail x1] > $width - 0.50} {
         error "mcml_buf_1: the tail does not fit in $sites sites"
     }
-    mcml::vn_gates [list $sink $tail] [mcml::snap [expr {[dict get $tail x0] - 0.35}]]
-
-    # series row: follower on the left, series device on the right
-    set row2 [mcml::snap [expr {[dict get $tail y1] + 0.18 + 0.18 + 0.30 + 0.18}]]
-    dict with device follower {
-        set follower [mcml::nmos 0.50 $row2 $nf $w $l]
-    }
-    set sh_x [mcml::snap [expr {[dict get $follower x1] + 0.30}]]
-    set series_x [mcml::snap [expr {$sh_x + 0.155 + 0.18 - 0.02}]]
-    set series [mcml::series $series_x $row2 [dict get $device series] $sh_x]
-
-    # SH: follower sources, sink drain and the series gate contact
-    set bus_lo [mcml::snap [expr {[dict get $tail y1] - 0.07 + 0.19}]]
-    set bus_hi [expr {$bus_lo + 0.30}]
-    mcml::rect m1 [mcml::strip_x $follower end] $bus_lo $sh_x [expr {[dict get $series bar] + 0.155}]
-    mcml::rect m1 [expr {[mcml::strip_x $follower 0] - 0.13}] $bus_lo [expr {$sh_x + 0.155}] $bus_hi
-    mcml::stripes $follower 0 $bus_lo
-    mcml::stripe $sink 1 $bus_hi
+    mcml::vn_gates [list $sink $tail] [mcml::snap [expr {[dict get $tail x0] - 0.32}]]
 
     # NT: tail drains to series sources
     set nt_right [expr {max([mcml::strip_x $tail end-1], [mcml::strip_x $series end]) + 0.13}]
@@ -82,21 +88,11 @@ proc mcml_buf_1::layout {} {
     mcml::stripes $tail 1 $bus_hi
     mcml::stripes $series 0 $bus_lo
 
-    # follower gate and drains to a local VDD bus, then up to the load ring
-    set vdd_bar [mcml::gate_bar $follower [mcml::range 0 [dict get $follower nf]] n 0]
-    mcml::polycontact [mcml::strip_x $follower 2] $vdd_bar
-    mcml::rect m1 0.52 [expr {$vdd_bar - 0.15}] [expr {[mcml::strip_x $follower end-1] + 0.13}] [expr {$vdd_bar + 0.15}]
-    mcml::stripes $follower 1 [expr {$vdd_bar + 0.15}]
-    set vdd_x 0.72
-    mcml::via1 $vdd_x $vdd_bar
-    mcml::rect m2 [expr {$vdd_x - 0.15}] $vdd_bar [expr {$vdd_x + 0.15}] $ntap
-    mcml::via1 $vdd_x $ntap
-
     # pair row: the A bar centred on a Metal1 track, outputs joined above
     set a_y [expr {ceil(([dict get $series y1] + 0.18 + 0.18 + 0.15) / $track) * $track}]
     set row3 [mcml::snap [expr {$a_y + 0.51}]]
     set pair_w [dict get $device pair w]
-    set b_bar_top [expr {$row3 + $pair_w + 0.18 + 0.30}]
+    set b_bar_top [expr {$row3 + $pair_w + 0.18 + [mcml::b_gap [lsearch -all [mcml::pair_pattern [dict get $device pair nf]] b]] + 0.30}]
     set a_n_y [expr {ceil(($b_bar_top - 0.15) / $track) * $track}]
     set y_n_y [expr {$a_n_y + $track}]
     set y_y [expr {$a_n_y + 3 * $track}]

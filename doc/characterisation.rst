@@ -4,6 +4,7 @@ Characterisation
 The Liberty and Verilog views of every drawn cell come from our own ngspice runs on ``build/extracted/CELL.spice``, the netlist that ``signoff extract`` writes and that signoff itself simulates.
 ``make views`` extracts each cell and then runs ``tclsh scripts/characterise.tcl . signoff/sg13g2_mcml.toml build``, which writes ``build/lib/sg13g2_mcml_CORNER.lib`` for each corner of the locked specification and ``build/verilog/CELL.v``.
 ``make commit-views`` copies them to ``lib/`` and ``verilog/``, and the sign-off's ``rebuilt`` check compares the committed copies with a fresh build.
+The figures in this document were measured on mcml_buf_1 before the stack study (commit 9c5e144), with a 0.35 V swing, 50 µA and the old follower. The redrawn buffer's figures are in ``doc/stack.rst`` and in the committed Liberty files, and the same commands now give those.
 
 How a cell is measured
 ----------------------
@@ -151,6 +152,7 @@ The delay agrees within 1% (263.0 ps against 261.4 ps at 100 ps and 50 fF) and t
 
 Benches
 -------
+
 
 Each bench is a plain ngspice deck under ``benches/``, run by ``signoff run`` at every corner on the extracted netlist.
 The figures below are from ``signoff sim signoff/sg13g2_mcml.toml BENCH --corner CORNER``, and the same values appear in the whole sign-off run.

@@ -2,6 +2,7 @@ Design review
 =============
 
 The plan was reviewed once before any design work (findings R1 to R10), and a second reading of the plan and the specification found four more cases (C1 to C4).
+The review of the first frame and cell found D1 to D3, a later reading E1 to E6, and the review of the stack study's choice F1 to F5.
 This table keeps each finding with the case that fails, how bad it is, what was done about it, and the test or run that covers it.
 A finding that nothing covers yet names its row on ``signoff/pending``.
 
@@ -11,6 +12,9 @@ Runs named below:
 * ``scripts/run_deck.sh benches/study/headroom_cold.sp``, the schematic of mcml_buf_1 (``cdl/mcml_buf_1.cdl``) at ss, 1.08 V, with worst-case resistors and the stand-in VN fixture, at −40, 25 and 125 °C.
 * ``scripts/run_deck.sh benches/study/headroom_replica.sp``, the same with VN set at each temperature for a swing of exactly 0.35 V, as mcml_bias is to hold it.
 * ``scripts/run_deck.sh benches/study/follower_settle.sp``, the buffer's follower alone at ss, 1.08 V, driving one series-device gate, at the buffer's sink current (1.8 µA) and at 0.45·I_S (22.5 µA).
+* ``python3 scripts/stack_study.py windows`` and ``python3 scripts/stack_study.py shifters``, the stack study (``doc/stack.rst``).
+
+The figures of C1 and D1 to D3 came from the first three decks on the buffer before the stack study (commit 9c5e144), with its follower and a 0.35 V swing; the decks now read the redrawn buffer and give other numbers.
 
 Findings of the plan's review
 -----------------------------
@@ -48,7 +52,7 @@ Findings of the plan's review
      - The upper ON device sits near V_DSAT whatever the sizing, and the shift window of 0.15 to 0.45 V was wrong.
      - blocks the library
      - The 50 mV rule holds for the tail, shifter and lower pair; the window is 0.25 to 0.40 V; the follower runs at low density.
-     - the buffer's follower shifts by 0.330 V at 125 °C, inside the window, but by 0.403 V at 25 °C and 0.447 V at −40 °C (study run, see C1); the shifter cell is not built: ``unbuilt:review:R5``
+     - ``scripts/stack_study.py windows`` measures the window at every corner from −40 to 125 °C: 280 to 425 mV at ΔV = 0.30 V and 2 to 4 µA/µm (``doc/stack.rst``), and the library's shifter is built and used by mcml_buf_1; it misses the settling rule and, at held current, the cold tail: ``unbuilt:review:R5``, ``unmet:study:shifter_settling``, ``unmet:review:F1``
    * - R6
      - The block listed cells drawn last, so it could not link while only the first four existed.
      - blocks the library
@@ -91,7 +95,7 @@ Cases from the second reading
      - Tail headroom is judged only at 125 °C, but slow silicon that is cooler has less of it, since the shift and the series device's V_GS grow as it cools. The study run confirms it for mcml_buf_1 at its provisional sizes: tail V_DS − V_DSAT is 50.2 mV at 125 °C, 2.2 mV at 25 °C and −28.2 mV at −40 °C (triode), and the swing falls from 0.357 to 0.298 V, while the series device keeps 98 to 279 mV more than it needs.
      - wrong results
      - The locked corners cannot change here, so the configuration adds five headroom rows at 50 mV that hold at −40, 25 and 125 °C at each corner. The circuit fix (a shift that does not grow as it cools, or a taller tail budget) belongs to the sizing and bias work.
-     - still open: ``sg13g2_mcml:spec:headroom_buf_tail_margin`` and the four AND2 and latch rows, ``unbuilt:review:C1``
+     - the redrawn buffer's tail keeps 34.2, 61.2 and 106.4 mV at ss, 1.08 V and −40, 25 and 125 °C (``headroom_buf``, whole sign-off), so the cold row is still open: ``sg13g2_mcml:spec:headroom_buf_tail_margin``, the four AND2 and latch rows, ``unbuilt:review:C1``
    * - C2
      - The sizing loop would pick ΔV per cell, so a buffer sized at 0.35 V driving a latch sized at 0.45 V leaves about 0.23 of the latch's swing as margin, and no check simulates the pair of cells.
      - wrong results
@@ -128,7 +132,7 @@ The project's study decks above repeat its figures.
      - The follower's shift falls by about 0.75 mV/K, from 0.453 V at −40 °C to 0.329 V at 125 °C, so at ss the tail and the series device cannot both keep 50 mV above V_DSAT over temperature at the provisional sizes. With VN set for a 0.35 V swing the tail has −50.6, −8.0 and 53.8 mV at −40, 25 and 125 °C, while the series device has 276, 210 and 99 mV (``headroom_replica.sp``). Straight-line estimates put the shift that serves both between 0.28 and 0.33 V over the whole range, narrower than the plan's 0.25 to 0.40 V. In the review's own resizing runs, which are not kept in the project, only a tail four times as wide reached 50 mV at both ends, with no margin.
      - blocks the library
      - A study of the level shift over temperature before AND2 and the latch are drawn, aiming at 70 mV of schematic margin so that extraction cannot take it all. The cold rows stay.
-     - still open: ``unbuilt:study:shifter``, ``unbuilt:review:D1``, and the headroom rows of C1
+     - the stack study found the window and chose the shifter (``doc/stack.rst``); the redrawn buffer's series device keeps 107 mV or more and its tail 34.2 mV at ss, −40 °C, so it is still open: ``unbuilt:review:D1``, the headroom rows of C1, ``unmet:review:F1``
    * - D2
      - The stand-in fixture's diode copy of the tail runs at V_DS = VN, about 0.42 to 0.46 V, while the cell's tail runs at 0.11 to 0.28 V, so the tail carries 39.9, 43.6 and 47.3 µA at −40, 25 and 125 °C at ss rather than 50 µA (``headroom_cold.sp``). The fixture's swings of 0.298 to 0.357 V are the fixture's, and it hides the worst headroom: with the swing held at 0.35 V the cold tail falls from −28.2 to −50.6 mV.
      - wrong results
@@ -138,13 +142,13 @@ The project's study decks above repeat its figures.
      - The buffer's follower is a DC bias, too slow to be the shifter of a lower-level input. At its 1.8 µA sink it takes 1.7, 1.9 and 2.5 ns to make 90% of its fall into one 8 µm gate; at 22.5 µA it takes 0.14 to 0.18 ns, but its shift grows to 0.528, 0.495 and 0.440 V (``follower_settle.sp``), which puts the buffer's tail in triode. So either the two-level cells copy the buffer's follower and are too slow, or the buffer stops copying their stack and one VN no longer gives every cell the same current.
      - blocks the library
      - Define the shifter once for the library (widths, length, sink ratio) in the same study as D1, including the latch's clock edge rate, and let the buffer's series gate come from that shifter. Add a bench that compares the tail currents of the buffer and AND2 at one VN.
-     - still open: ``unbuilt:study:shifter``, ``unbuilt:review:D3``
+     - the shifter is defined once in ``sizes/library.tcl`` and drawn by ``mcml::shifter``, and the buffer's series gate comes from it (lvs, whole sign-off); it still takes 0.74 to 1.73 ns to settle (``scripts/stack_study.py shifters``): ``unbuilt:review:D3``, ``unmet:study:shifter_settling``
 
-Characterisation budget
------------------------
+Later reading
+-------------
 
-Finding E6 of the later reading concerns the characteriser, so it is kept here with the run that covers it.
-Findings E1 to E5 belong to the sizing loop, the shifter study and mcml_bias, and enter this table with them.
+Findings E1 to E6 came from one reviewer who saw only the requirements and the changed plan.
+E2 and E4 belong to the stack study and E6 to the characteriser; E1, E3 and E5 belong to the sizing loop and mcml_bias and enter this table with them.
 
 .. list-table::
    :header-rows: 1
@@ -155,8 +159,60 @@ Findings E1 to E5 belong to the sizing loop, the shifter study and mcml_bias, an
      - severity
      - fix
      - covered by
+   * - E2
+     - An I·R shifter fed from the input pin draws its DC current through the driver's load. At fan-out 1 the driver's levels fall about 150 mV, and with a speed-up capacitor the last 0.1·ΔV of an edge creeps in over about 12 ns.
+     - wrong results
+     - No input pin takes DC current, so a shifter presents only gates. The shifter must settle within 5% of ΔV within one stage delay, also after 64 equal bits. A bench drives one and four shifted inputs from an extracted buffer.
+     - ``drive_shifted`` (extracted mcml_buf_1 driving one and four stacks through the library's shifter, every corner, whole sign-off) bounds the fall of either driver level at 1 mV, and ``tests/test_dc_benches.py`` plants a shifter that takes its current through a 20 kΩ resistor from the pin, which the bench shows as a drop of more than 10 mV. Settling is measured by ``scripts/stack_study.py shifters`` and missed by every candidate: ``unmet:study:shifter_settling``
+   * - E4
+     - With one VN per domain the replica fixes the tail's current density, so a cell's tail width is not a free knob: a wider AND2 tail carries more current (75 µA instead of 50 µA, a 0.45 V swing).
+     - wrong results
+     - Tail density and length are library values set by the stack study, and a cell's tail width is I_S over that density.
+     - ``sizes/library.tcl`` gives 2.5 µA/µm at L = 1 µm (``doc/stack.rst``), the stand-in fixture runs at that density, and ``mcml::sizes::check_tail`` refuses a cell whose tail is more than 1% off I_S over the density or of another length (``tests/test_sizes.py``, cases just past 1% both ways). The sizing loop that must keep to it is not built: ``unbuilt:sizing:mcml_buf_1``
    * - E6
      - Four corners double the characterisation. A fixed 5 ns window at a 1 ps step took 1.2 s of ngspice per grid point of the extracted buffer, so 16 cells need about 130 core-minutes, over an hour on 2 cores.
      - blocks CI on small machines
      - The characteriser sets each run's window from a settling time calibrated per corner and cell, runs on every core, and prints its time. Its budget is 20 core-minutes per corner for the whole library.
      - ``MCML_JOBS=1 tclsh scripts/characterise.tcl . signoff/sg13g2_mcml.toml OUT`` takes 48 ngspice seconds for mcml_buf_1 at four corners (112 runs, 0.43 s each), about 12 core-seconds per corner and cell, and 25 s on 2 jobs. The kit's .spiceinit leaves ngspice at two OpenMP threads, which spin: on 8 jobs the same runs took 611 ngspice seconds until every run folder got ``set num_threads=1``, and now take 8 s (``doc/characterisation.rst``)
+
+Review of the stack study's choice
+----------------------------------
+
+The study's choice (``doc/stack.rst``) changed the plan's open values, so one fresh reviewer who saw only the plan and a summary of the choice hunted for faults, with schematic runs of its own that are not kept in the project (ideal loads, and VN solved so that the tail carries exactly I_S = 30 µA, as mcml_bias is to hold it).
+It reported five findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - With the tail current held at 30 µA, the tail of a stack on S4 keeps only 5 to 18 mV at ss, 1.08 V, −40 °C for pair densities of 2 to 3 µA/µm (9 mV at 2.5), and −15 mV at 4. The window at held current is about 268 to 415 mV, while S4's shift spreads from 311 to 456 mV, so no follower fits it with margin. The study's 71 mV comes from the stand-in fixture, whose tail carries less current cold (F4).
+     - blocks the library
+     - A shift whose spread lies well inside the window, for example an I·R shift with its current from the replica whose sink keeps headroom at the low input level (S2 fails there only through its sink), and windows quoted at held I_S.
+     - open: ``unmet:review:F1``. The extracted buffer's own rows at the stand-in VN are judged by ``headroom_buf`` (whole sign-off)
+   * - F2
+     - The buffer's gain at 125 °C is 2.07 to 2.15 at 2.5 µA/µm and 1.90 to 1.95 at 4 µA/µm, so NM at ss, 125 °C is 0.35·ΔV and 0.31·ΔV; A_v reaches 2.4 at ΔV = 0.30 V only near 0.5 µA/µm (60 µm per side). At ΔV = 0.35 V and 2.5 µA/µm it reaches 2.43.
+     - blocks the library
+     - Show A_v ≥ 2.4 at ss, 125 °C before a swing is chosen; the nearest passing point is 0.35 V at 2.5 µA/µm or less, and the plan must say at which corners the swing is to stay under threshold.
+     - open: ``sg13g2_mcml:spec:nm0``, ``sg13g2_mcml:spec:nm1``, ``unmet:stretch:gain`` (measured on the extracted buffer by the whole sign-off), ``unmet:review:F2``
+   * - F3
+     - A divider of two latches at L = 0.26 µm with one S4 per clock wire sees ±165 mV of shifted clock at 0.5 GHz and ±81 mV at 4.5 GHz at ss, 125 °C, and divides up to 0.75 GHz against 1.0 GHz with an ideal shift. Its 6 µA sink slews the falling edge.
+     - blocks the divider
+     - Size the sink for slew (C·ΔV over a stage delay, tens of µA per wire) or feed the edge forward, and state the current.
+     - open: ``unmet:study:shifter_settling``, ``sg13g2_mcml:spec:toggle``
+   * - F4
+     - The stand-in's ideal 50 µA into the 20 µm diode gives the tail 20.4 µA at ss, −40 °C and 31.4 µA at ff, 125 °C, because the tail sits at V_DS of 0.1 to 0.6 V and the diode at its V_GS. Every bench before mcml_bias sees swings of 0.20 to 0.31 V, and headroom about 40 mV better than at 30 µA.
+     - wrong results
+     - A stand-in that holds I_S (a replica stack with an ideal amplifier), and the windows rerun with it.
+     - open: ``unbuilt:review:D2``, ``unbuilt:cell:mcml_bias``
+   * - F5
+     - The buffer spends 6 µA (20% of I_S) on a static gate level, where a quarter-width follower and sink give the same shift for 1.5 µA. Two-level cells add about 12 µA (40%) for their two shifters. The frame is 44 tracks tall where the plan estimated 27 to 35.
+     - cost
+     - Scale the buffer's shifter down, and state the frame's height against the estimate in the frame study.
+     - open: ``unmet:review:F5``, ``unbuilt:study:frame``
+

@@ -290,7 +290,7 @@ def test_missing_netlist_fails(tcl, tmp_path):
         set config [mcml::characterise::configuration signoff/sg13g2_mcml.toml]
         set corners [lrange [mcml::characterise::corners $config] 0 0]
         set cell {{name mcml_buf_1 ports {{A A_N Y Y_N VDD VSS VN}} pairs {{{{A A_N}}}} outputs {{{{Y Y_N A}}}} netlist {tmp_path}/none.spice}}
-        mcml::characterise::cell $cell $corners 0.35 {{}} {tmp_path} 1
+        mcml::characterise::cell $cell $corners 0.30 {{}} {tmp_path} 1
     """)
     assert failed and "no netlist" in message
 
@@ -338,7 +338,7 @@ set config [mcml::characterise::configuration signoff/sg13g2_mcml.toml]
 set corners [lrange [mcml::characterise::corners $config] 0 0]
 set cell {name mcml_buf_1 ports {A A_N Y Y_N VDD VSS VN} pairs {{A A_N}} outputs {{Y Y_N A}}}
 dict set cell netlist [file join $mcml::root cdl mcml_buf_1.cdl]
-set results [mcml::characterise::cell $cell $corners 0.35 [mcml::characterise::fixture $config] [lindex $argv 0] 2]
+set results [mcml::characterise::cell $cell $corners 0.30 [mcml::characterise::fixture $config] [lindex $argv 0] 2]
 set point [dict get $results typ_1p20V_25C arcs A_Y points 0.100 0.050]
 puts "RESULT [dict get $point delay_1] [dict get $point true_transition_1]"
 """

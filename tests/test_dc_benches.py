@@ -7,24 +7,42 @@ from conftest import CASES, ROOT
 
 BENCHES = ROOT / "benches"
 SCHEMATIC = ROOT / "cdl" / "mcml_buf_1.cdl"
+SIZES = ROOT / "sizes" / "mcml_buf_1.tcl"
+LIBRARY = ROOT / "sizes" / "library.tcl"
 STANDIN = CASES / "benches" / "mcml_buf_1_behavioural.sp"
 
-# figures of each deck, and how many times each is printed (once per input state)
+HEADROOM = ("tail_mv", "series_mv", "follower_mv", "sink_mv", "pair_mv")
+DRIVE = ("high_unloaded_v", "low_unloaded_v", "high_one_v", "low_one_v", "high_four_v", "low_four_v",
+         "level_drop_mv", "tail_mv", "lower_mv", "shifter_mv")
+
+# figures of each deck, and how many times each is printed (once per input
+# state, or once for a figure taken over both)
 FIGURES = {
     "swing_buf": (("dv", "vth_margin", "high_v", "low_v"), 2),
     "gain": (("av",), 1),
     "cmrr": (("ratio", "adm", "acm"), 1),
-    "headroom_buf": (("tail_mv", "series_mv", "follower_mv", "sink_mv", "pair_mv", "tail_ua"), 2),
+    "headroom_buf": (HEADROOM + ("tail_ua", "shift_v"), 2),
+    "drive_shifted": (DRIVE, 1),
 }
 
-# probe copies in each deck, by the sizes file's device name
+# probe copies in each deck, by the device name of the cell's sizes or of
+# the library's shifter
 PROBES = {
     "swing_buf": {"pair"},
-    "headroom_buf": {"tail", "series", "follower", "sink", "pair"},
+    "headroom_buf": {"tail", "series", "pair", "follower", "sink"},
+    "drive_shifted": {"pair", "tail"},
 }
 
 DEVICE = re.compile(r"^device\s+(\w+)\s+nf\s+(\S+)\s+w\s+(\S+)\s+l\s+(\S+)\s*$", re.M)
-PROBE = re.compile(r"^x([a-z]+)\w*\s+(?:\S+\s+){4}sg13_lv_nmos\s+(.*)$", re.M)
+SHIFTER_PART = re.compile(r"^shifter\s+(\w+)\s+nf\s+(\S+)\s+w\s+(\S+)\s+l\s+(\S+)\s*$", re.M)
+PROBE = re.compile(r"^x([a-z]+)\w*\s+(?:\S+\s+){4}sg13_lv_[np]mos\s+(.*)$", re.M)
+SHIFTER_BLOCK = re.compile(r"^\.subckt\s+shifter\s+(.*?)\n(.*?)^\.ends\b", re.M | re.S | re.I)
+
+# A deck's shifter is the text that mcml::schematic writes for mcml::shifter_devices.
+SHIFTER_SCHEMATIC = """\
+set mcml::library_values [mcml::sizes::library [lindex $argv 0]]
+puts -nonewline [mcml::schematic shifter {IN OUT VDD VSS VN} [mcml::shifter_devices S IN OUT]]
+"""
 
 
 def microns(text):
@@ -87,14 +105,27 @@ def test_gain_and_cmrr_on_schematic(schematic):
 
 def test_headroom_on_schematic(schematic):
     values = schematic["headroom_buf"]
-    assert all(30 < current < 70 for current in values["tail_ua"])
-    for name in ("tail_mv", "series_mv", "follower_mv", "sink_mv", "pair_mv"):
+    assert all(20 < current < 40 for current in values["tail_ua"])
+    for name in HEADROOM:
         assert all(-300 < value < 1200 for value in values[name]), name
+    assert all(0.2 < shift < 0.6 for shift in values["shift_v"])
     assert abs(values["pair_mv"][0] - values["pair_mv"][1]) < 1
 
 
+def test_drive_on_schematic(schematic):
+    values = {name: value for name, (value,) in schematic["drive_shifted"].items()}
+    assert values["high_unloaded_v"] == pytest.approx(1.2, abs=0.02)
+    assert 0.2 < values["high_unloaded_v"] - values["low_unloaded_v"] < 0.45
+    for load in ("one", "four"):
+        assert values[f"high_{load}_v"] == pytest.approx(values["high_unloaded_v"], abs=1e-3)
+        assert values[f"low_{load}_v"] == pytest.approx(values["low_unloaded_v"], abs=1e-3)
+    assert 0 <= values["level_drop_mv"] < 1
+    for name in ("tail_mv", "lower_mv", "shifter_mv"):
+        assert -300 < values[name] < 1200, name
+
+
 # Only the schematic keeps the device names, so the probe copies are checked
-# there, on cold slow silicon where the tail is in triode.
+# there, on cold slow silicon where every V_GS is largest.
 def test_probe_copies_match_own_devices(tmp_path):
     cells = SCHEMATIC.read_text()
     corner = "slow_1p08V_m40C"
@@ -106,24 +137,70 @@ def test_probe_copies_match_own_devices(tmp_path):
         assert probed[name] == pytest.approx(values, rel=1e-4, abs=1e-6), name
 
 
+# The shifters present only gates to the driver, so four of them leave its
+# levels where they were; the fault takes DC current from the pin instead.
+FOLLOWER = "XMSF VDD IN OUT VSS sg13_lv_nmos w=6u l=1u ng=4 m=1\n"
+
+
+def drive_deck(tmp_path, line):
+    text = (BENCHES / "drive_shifted.sp").read_text()
+    assert text.count(FOLLOWER) == 1
+    deck = tmp_path / "drive_shifted.sp"
+    deck.write_text(text.replace(FOLLOWER, line))
+    return deck
+
+
+def drive_at_cold_slow(deck, folder):
+    values = benchdeck.run(deck, SCHEMATIC.read_text(), folder, "slow_1p08V_m40C")
+    assert set(values) == set(DRIVE)
+    for name in DRIVE:
+        assert len(values[name]) == 1, f"drive_shifted.{name} printed {len(values[name])} times"
+    return {name: value for name, (value,) in values.items()}
+
+
+def test_drive_at_cold_slow(tmp_path):
+    values = drive_at_cold_slow(BENCHES / "drive_shifted.sp", tmp_path)
+    assert 0 <= values["level_drop_mv"] < 1
+
+
+def test_drive_of_planted_follower_fault(tmp_path):
+    deck = drive_deck(tmp_path, "RMSF IN OUT 20k\n")
+    values = drive_at_cold_slow(deck, tmp_path / "run")
+    assert values["level_drop_mv"] > 10
+
+
+# a leak from each shifter's input to VSS, either side of the 1 mV row
+@pytest.mark.parametrize("leak, over", [("36meg", True), ("60meg", False)])
+def test_drive_either_side_of_row(tmp_path, leak, over):
+    deck = drive_deck(tmp_path, f"rleak IN VSS {leak}\n{FOLLOWER}")
+    values = drive_at_cold_slow(deck, tmp_path / "run")
+    assert 0.5 < values["level_drop_mv"] < 2
+    assert (values["level_drop_mv"] > 1) == over
+
+
 def test_decks_leave_temperature_to_signoff():
     for deck in FIGURES:
         text = (BENCHES / f"{deck}.sp").read_text().lower()
         assert not re.search(r"^\s*\.temp|option\w*\s+temp", text, re.M), deck
 
 
+# every deck that drives the cell, including the speed benches
 def test_decks_drive_the_library_swing():
-    swing = re.findall(r"^swing\s+(\S+)\s*$", (ROOT / "sizes" / "library.tcl").read_text(), re.M)
+    swing = re.findall(r"^swing\s+(\S+)\s*$", LIBRARY.read_text(), re.M)
     assert len(swing) == 1
-    for deck in FIGURES:
-        given = re.findall(r"^\.param\s+swing\s*=\s*(\S+)\s*$", (BENCHES / f"{deck}.sp").read_text(), re.M)
-        assert given == swing, deck
+    decks = sorted(BENCHES.glob("*.sp"))
+    assert {deck.stem for deck in decks} >= set(FIGURES) | {"ring", "crossover", "crossing_skew"}
+    for deck in decks:
+        given = re.findall(r"^\.param\b.*?\bswing\s*=\s*(\S+)", deck.read_text(), re.M | re.I)
+        if deck.stem in FIGURES or given:
+            assert given == swing, deck.name
 
 
-def probe_mismatches(deck_text, sizes_text):
-    sizes = {name: (int(nf), float(w), float(l)) for name, nf, w, l in DEVICE.findall(sizes_text)}
+def probe_mismatches(deck_text, sizes_text, library_text):
+    sizes = {name: (int(nf), float(w), float(l))
+             for name, nf, w, l in DEVICE.findall(sizes_text) + SHIFTER_PART.findall(library_text)}
     mismatches = []
-    for device, parameters in PROBE.findall(deck_text):
+    for device, parameters in PROBE.findall(SHIFTER_BLOCK.sub("", deck_text)):
         given = dict(re.findall(r"(\w+)=(\S+)", parameters))
         nf, width, length = sizes[device]
         if (int(given["ng"]) != nf or abs(microns(given["w"]) - nf * width) > 1e-9
@@ -135,20 +212,57 @@ def probe_mismatches(deck_text, sizes_text):
 @pytest.mark.parametrize("deck", PROBES)
 def test_probe_sizes_follow_sizes_file(deck):
     text = (BENCHES / f"{deck}.sp").read_text()
-    assert {device for device, _ in PROBE.findall(text)} == PROBES[deck]
-    assert probe_mismatches(text, (ROOT / "sizes" / "mcml_buf_1.tcl").read_text()) == []
+    assert {device for device, _ in PROBE.findall(SHIFTER_BLOCK.sub("", text))} == PROBES[deck]
+    assert probe_mismatches(text, SIZES.read_text(), LIBRARY.read_text()) == []
 
 
-# same total tail width on fewer fingers, and a wider pair
-@pytest.mark.parametrize("old, new, device", [
-    ("device tail     nf 4 w 3.0 l 1.0", "device tail     nf 2 w 6.0 l 1.0", "tail"),
-    ("device pair     nf 4 w 2.0 l 0.26", "device pair     nf 4 w 2.5 l 0.26", "pair"),
+# same total tail width on fewer fingers, a wider pair, the shifter's sink
+# on more fingers of the same total width and a shorter follower
+@pytest.mark.parametrize("path, old, new, device", [
+    (SIZES, "device tail   nf 4 w 3.0 l 1.0", "device tail   nf 2 w 6.0 l 1.0", "tail"),
+    (SIZES, "device pair   nf 6 w 2.0 l 0.26", "device pair   nf 6 w 2.5 l 0.26", "pair"),
+    (LIBRARY, "shifter sink     nf 1 w 2.4 l 1.0", "shifter sink     nf 2 w 1.2 l 1.0", "sink"),
+    (LIBRARY, "shifter follower nf 4 w 1.5 l 1.0", "shifter follower nf 4 w 1.5 l 0.5", "follower"),
 ])
-def test_resize_without_bench_update_fails(old, new, device):
-    sizes = (ROOT / "sizes" / "mcml_buf_1.tcl").read_text()
-    assert old in sizes
+def test_resize_without_bench_update_fails(path, old, new, device):
+    files = {SIZES: SIZES.read_text(), LIBRARY: LIBRARY.read_text()}
+    assert old in files[path]
+    files[path] = files[path].replace(old, new)
     text = (BENCHES / "headroom_buf.sp").read_text()
-    assert probe_mismatches(text, sizes.replace(old, new)) == [device] * (2 if device == "pair" else 1)
+    assert probe_mismatches(text, files[SIZES], files[LIBRARY]) == [device] * (2 if device == "pair" else 1)
+
+
+# the shifter of drive_shifted against the library's
+def deck_shifter(text):
+    found = SHIFTER_BLOCK.findall(text)
+    assert len(found) == 1, "the deck needs exactly one .subckt shifter"
+    ports, body = found[0]
+    devices = [line.split() for line in body.splitlines() if line.strip() and not line.startswith("*")]
+    return ports.split(), sorted(devices)
+
+
+def library_shifter(tcl, library):
+    code, stdout, stderr = tcl(SHIFTER_SCHEMATIC, str(library))
+    assert code == 0, stderr
+    return deck_shifter(stdout)
+
+
+def test_drive_shifter_is_the_library_shifter(tcl):
+    deck = deck_shifter((BENCHES / "drive_shifted.sp").read_text())
+    assert deck == library_shifter(tcl, LIBRARY)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("shifter follower nf 4 w 1.5 l 1.0", "shifter follower nf 2 w 3.0 l 1.0"),
+    ("shifter follower nf 4 w 1.5 l 1.0", "shifter follower nf 4 w 1.5 l 0.5"),
+    ("shifter sink     nf 1 w 2.4 l 1.0", "shifter sink     nf 1 w 3.0 l 1.0"),
+])
+def test_library_shifter_change_without_bench_update_fails(tcl, tmp_path, old, new):
+    text = LIBRARY.read_text()
+    assert old in text
+    changed = tmp_path / "library.tcl"
+    changed.write_text(text.replace(old, new))
+    assert deck_shifter((BENCHES / "drive_shifted.sp").read_text()) != library_shifter(tcl, changed)
 
 
 # behavioural stand-in: levels, gain and common-mode gain known exactly

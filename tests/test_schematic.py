@@ -50,14 +50,15 @@ def test_expected_cdl_devices():
     mos = {fields[0]: parameters(fields) for fields in lines if fields[5] == "sg13_lv_nmos"}
     rppd = [parameters(fields) for fields in lines if fields[4] == "rppd"]
 
-    assert len(lines) == 14
-    assert sorted(mos) == ["XMA", "XMAN", "XMB", "XMF", "XMS", "XMT"]
-    assert len(rppd) == 8
+    assert len(lines) == 18
+    assert sorted(mos) == ["XMA", "XMAN", "XMS", "XMSF", "XMSK", "XMT"]
+    assert len(rppd) == 12
 
     for pair in ("XMA", "XMAN"):
-        assert (mos[pair]["w"], mos[pair]["l"], mos[pair]["ng"]) == ("8u", "0.26u", "4")
+        assert (mos[pair]["w"], mos[pair]["l"], mos[pair]["ng"]) == ("12u", "0.26u", "6")
     assert (mos["XMT"]["w"], mos["XMT"]["l"], mos["XMT"]["ng"]) == ("12u", "1u", "4")
-    assert (mos["XMB"]["w"], mos["XMB"]["l"]) == ("0.5u", "1u")
+    assert (mos["XMSF"]["w"], mos["XMSF"]["l"], mos["XMSF"]["ng"]) == ("6u", "1u", "4")
+    assert (mos["XMSK"]["w"], mos["XMSK"]["l"]) == ("2.4u", "1u")
 
 
 def test_good_device_list_passes(schematic):

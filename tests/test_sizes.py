@@ -77,10 +77,17 @@ def read_library(tcl):
     return reader(tcl, LIBRARY)
 
 
-def test_library_swing_reads(read_library):
+def test_library_values_read(read_library):
     failed, message = read_library(ROOT / "sizes" / "library.tcl")
     assert not failed, message
-    assert message == "swing 0.35"
+    assert message.startswith("shifter ")
+    for words in ["swing 0.30", "tail {density 2.5 length 1.0}", "pair {length 0.26 density {2.0 4.0}}"]:
+        assert words in message
+
+
+def test_tail_at_rule_reads(read_library):
+    failed, message = read_library(CASES / "library" / "tail_at_rule.tcl")
+    assert not failed, message
 
 
 @pytest.mark.parametrize("case, words", [
@@ -88,12 +95,41 @@ def test_library_swing_reads(read_library):
     ("no_swing", "has no 'swing'"),
     ("swing_not_number", "swing must be a positive number"),
     ("unknown_command", 'invalid command name "vdd"'),
+    ("tail_short", "under 1 um"),
+    ("tail_density_not_number", "tail density must be a positive number"),
+    ("pair_backwards", "runs backwards"),
+    ("no_shifter_sink", "has no 'shifter sink'"),
+    ("shifter_unknown_part", "shifter has no part 'capacitor'"),
 ])
 def test_bad_library_fails(read_library, case, words):
     failed, message = read_library(CASES / "library" / f"{case}.tcl")
     assert failed, f"{case} was read"
     assert message.startswith("sizes:")
     assert words in message
+
+
+CHECK_TAIL = """\
+set sizes [dict create file cell.tcl current 30e-6 devices [dict create tail [dict create nf 4 w [lindex $argv 0] l [lindex $argv 1]]]]
+set library [dict create tail [dict create density 2.5 length 1.0]]
+set failed [catch {mcml::sizes::check_tail $sizes $library} result]
+puts "RESULT $failed"
+puts "MESSAGE $result"
+"""
+
+
+# 30 uA at 2.5 uA/um wants 12 um of tail; 1% either way is allowed
+@pytest.mark.parametrize("finger, length, fails", [
+    ("3.0", "1.0", False),
+    ("3.03", "1.0", False),
+    ("2.97", "1.0", False),
+    ("3.035", "1.0", True),
+    ("2.965", "1.0", True),
+    ("3.0", "1.2", True),
+])
+def test_tail_width_follows_the_library_density(tcl, finger, length, fails):
+    code, stdout, stderr = tcl(CHECK_TAIL, finger, length)
+    assert code == 0, stderr
+    assert (marked(stdout) == ["1"]) == fails, " ".join(marked(stdout, "MESSAGE"))
 
 
 def test_missing_library_fails(read_library, tmp_path):

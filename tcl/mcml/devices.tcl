@@ -109,6 +109,16 @@ proc mcml::pair_pattern {nf} {
     return $roles
 }
 
+# A bar on the far ends of the B fingers touches every finger between
+# them, so it keeps a poly space from the finger ends unless the B fingers
+# are side by side.
+proc mcml::b_gap {fingers} {
+    if {[lindex $fingers end] - [lindex $fingers 0] == [llength $fingers] - 1} {
+        return 0
+    }
+    return [rule gat_space]
+}
+
 # One rppd segment drawn with 'bar 0' and no vias, its box's lower left
 # corner at (x, y). Returns the centres of both heads' contacts.
 # The heads get Metal1 pads 0.30 tall, since the generator's 0.16 um
@@ -213,7 +223,7 @@ proc mcml::pair {x y size a_join b_join} {
     set a_fingers [lsearch -all $roles a]
     set b_fingers [lsearch -all $roles b]
     dict set device a_bar [gate_bar $device $a_fingers s [rule gat_space]]
-    dict set device b_bar [gate_bar $device $b_fingers n 0]
+    dict set device b_bar [gate_bar $device $b_fingers n [b_gap $b_fingers]]
 
     set a_drains {}
     set b_drains {}

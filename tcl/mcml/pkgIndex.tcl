@@ -2,6 +2,7 @@ package ifneeded mcml 0.1 [list apply {{dir} {
     source [file join $dir rules.tcl]
     source [file join $dir sizes.tcl]
     source [file join $dir schematic.tcl]
+    source [file join $dir shifter.tcl]
     source [file join $dir views.tcl]
     source [file join $dir characterise.tcl]
     source [file join $dir liberty.tcl]

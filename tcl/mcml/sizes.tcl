@@ -121,9 +121,17 @@ proc mcml::sizes::take_swing {resultVar value} {
 }
 
 proc mcml::sizes::library {path} {
-    set result [evaluate $path [dict create] {swing take_library_swing}]
-    if {![dict exists $result swing]} {
-        error "sizes: $path has no 'swing'"
+    set result [evaluate $path [dict create shifter {}] \
+        {swing take_library_swing tail take_tail pair take_pair shifter take_shifter}]
+    foreach key {swing tail pair} {
+        if {![dict exists $result $key]} {
+            error "sizes: $path has no '$key'"
+        }
+    }
+    foreach part {follower sink} {
+        if {![dict exists $result shifter $part]} {
+            error "sizes: $path has no 'shifter $part'"
+        }
     }
     return $result
 }
@@ -134,6 +142,73 @@ proc mcml::sizes::take_library_swing {resultVar value} {
         error "swing is given twice"
     }
     dict set result swing [number "swing" $value]
+}
+
+# Every tail runs at one current density under one VN, so a cell's tail
+# width is its current over this density (in uA/um).
+proc mcml::sizes::take_tail {resultVar args} {
+    upvar 1 $resultVar result
+    if {[dict exists $result tail]} {
+        error "tail is given twice"
+    }
+    set values [pairs "tail" $args {density length}]
+    number "tail density" [dict get $values density]
+    number "tail length" [dict get $values length]
+    if {[dict get $values length] < 1.0 - 1e-9} {
+        error "tail length [dict get $values length] um is under 1 um"
+    }
+    dict set result tail $values
+}
+
+# The pair length, and the range of pair current density (uA/um of one
+# side) in which the shifter keeps the tail and the lower pair saturated.
+proc mcml::sizes::take_pair {resultVar args} {
+    upvar 1 $resultVar result
+    if {[dict exists $result pair]} {
+        error "pair is given twice"
+    }
+    if {[llength $args] != 5 || [lindex $args 0] ne "length" || [lindex $args 2] ne "density"} {
+        error "pair takes 'length L density LOW HIGH', not '$args'"
+    }
+    lassign $args - length - low high
+    number "pair length" $length
+    number "lowest pair density" $low
+    number "highest pair density" $high
+    if {$low > $high} {
+        error "pair density range $low to $high runs backwards"
+    }
+    dict set result pair [dict create length $length density [list $low $high]]
+}
+
+proc mcml::sizes::take_shifter {resultVar part args} {
+    upvar 1 $resultVar result
+    if {[dict exists $result shifter $part]} {
+        error "shifter $part is given twice"
+    }
+    if {$part ni {follower sink}} {
+        error "shifter has no part '$part'"
+    }
+    set values [pairs "shifter $part" $args {nf w l}]
+    dict with values {
+        count "nf of the shifter $part" $nf
+        number "w of the shifter $part" $w
+        number "l of the shifter $part" $l
+    }
+    mcml::check_mos "shifter $part" [dict get $values w] [dict get $values l]
+    dict set result shifter $part $values
+}
+
+# The tail of a cell carries its current at the library's density.
+proc mcml::sizes::check_tail {sizes library} {
+    set tail [dict get $sizes devices tail]
+    set width [expr {[dict get $tail nf] * [dict get $tail w]}]
+    set wanted [expr {[dict get $sizes current] * 1e6 / [dict get $library tail density]}]
+    if {abs($width - $wanted) > 0.01 * $wanted} {
+        error "sizes: [dict get $sizes file]: the tail is $width um wide, not [format %.3g $wanted] um for [dict get $sizes current] A at [dict get $library tail density] uA/um"
+    }
+    if {abs([dict get $tail l] - [dict get $library tail length]) > 1e-9} {
+        error "sizes: [dict get $sizes file]: the tail length is [dict get $tail l] um, not the library's [dict get $library tail length] um"
+    }
 }
 
 proc mcml::sizes::take_provisional {resultVar reason} {

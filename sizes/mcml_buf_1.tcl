@@ -1,5 +1,5 @@
 # mcml_buf_1 sizes
-provisional "set by hand from the stack study's operating point; the sizing loop replaces them"
+provisional "set from the stack study's operating point; the sizing loop replaces them"
 
 current 30e-6
 

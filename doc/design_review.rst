@@ -95,7 +95,7 @@ Cases from the second reading
      - Tail headroom is judged only at 125 °C, but slow silicon that is cooler has less of it, since the shift and the series device's V_GS grow as it cools. The study run confirms it for mcml_buf_1 at its provisional sizes: tail V_DS − V_DSAT is 50.2 mV at 125 °C, 2.2 mV at 25 °C and −28.2 mV at −40 °C (triode), and the swing falls from 0.357 to 0.298 V, while the series device keeps 98 to 279 mV more than it needs.
      - wrong results
      - The locked corners cannot change here, so the configuration adds five headroom rows at 50 mV that hold at −40, 25 and 125 °C at each corner. The circuit fix (a shift that does not grow as it cools, or a taller tail budget) belongs to the sizing and bias work.
-     - the redrawn buffer's tail keeps 34.2, 61.2 and 106.4 mV at ss, 1.08 V and −40, 25 and 125 °C (``headroom_buf``, whole sign-off), so the cold row is still open: ``sg13g2_mcml:spec:headroom_buf_tail_margin``, the four AND2 and latch rows, ``unbuilt:review:C1``
+     - the redrawn buffer's tail keeps 34.1, 61.0 and 106.0 mV at ss, 1.08 V and −40, 25 and 125 °C (``headroom_buf``, whole sign-off), so the cold row is still open: ``sg13g2_mcml:spec:headroom_buf_tail_margin``, the four AND2 and latch rows, ``unbuilt:review:C1``
    * - C2
      - The sizing loop would pick ΔV per cell, so a buffer sized at 0.35 V driving a latch sized at 0.45 V leaves about 0.23 of the latch's swing as margin, and no check simulates the pair of cells.
      - wrong results
@@ -132,7 +132,7 @@ The project's study decks above repeat its figures.
      - The follower's shift falls by about 0.75 mV/K, from 0.453 V at −40 °C to 0.329 V at 125 °C, so at ss the tail and the series device cannot both keep 50 mV above V_DSAT over temperature at the provisional sizes. With VN set for a 0.35 V swing the tail has −50.6, −8.0 and 53.8 mV at −40, 25 and 125 °C, while the series device has 276, 210 and 99 mV (``headroom_replica.sp``). Straight-line estimates put the shift that serves both between 0.28 and 0.33 V over the whole range, narrower than the plan's 0.25 to 0.40 V. In the review's own resizing runs, which are not kept in the project, only a tail four times as wide reached 50 mV at both ends, with no margin.
      - blocks the library
      - A study of the level shift over temperature before AND2 and the latch are drawn, aiming at 70 mV of schematic margin so that extraction cannot take it all. The cold rows stay.
-     - the stack study found the window and chose the shifter (``doc/stack.rst``); the redrawn buffer's series device keeps 107 mV or more and its tail 34.2 mV at ss, −40 °C, so it is still open: ``unbuilt:review:D1``, the headroom rows of C1, ``unmet:review:F1``
+     - the stack study found the window and chose the shifter (``doc/stack.rst``); the redrawn buffer's series device keeps 96.5 mV or more and its tail 34.1 mV at ss, −40 °C, so it is still open: ``unbuilt:review:D1``, the headroom rows of C1, ``unmet:review:F1``
    * - D2
      - The stand-in fixture's diode copy of the tail runs at V_DS = VN, about 0.42 to 0.46 V, while the cell's tail runs at 0.11 to 0.28 V, so the tail carries 39.9, 43.6 and 47.3 µA at −40, 25 and 125 °C at ss rather than 50 µA (``headroom_cold.sp``). The fixture's swings of 0.298 to 0.357 V are the fixture's, and it hides the worst headroom: with the swing held at 0.35 V the cold tail falls from −28.2 to −50.6 mV.
      - wrong results
@@ -199,7 +199,7 @@ It reported five findings.
      - The buffer's gain at 125 °C is 2.07 to 2.15 at 2.5 µA/µm and 1.90 to 1.95 at 4 µA/µm, so NM at ss, 125 °C is 0.35·ΔV and 0.31·ΔV; A_v reaches 2.4 at ΔV = 0.30 V only near 0.5 µA/µm (60 µm per side). At ΔV = 0.35 V and 2.5 µA/µm it reaches 2.43.
      - blocks the library
      - Show A_v ≥ 2.4 at ss, 125 °C before a swing is chosen; the nearest passing point is 0.35 V at 2.5 µA/µm or less, and the plan must say at which corners the swing is to stay under threshold.
-     - open: ``sg13g2_mcml:spec:nm0``, ``sg13g2_mcml:spec:nm1``, ``unmet:stretch:gain`` (measured on the extracted buffer by the whole sign-off), ``unmet:review:F2``
+     - the redrawn buffer, with loads sized for the stand-in's typical current, has a gain of 2.34 and NM0 of 0.380·ΔV at slow_1p08V_125C (whole sign-off, ``doc/stack.rst``); open: ``sg13g2_mcml:spec:nm0``, ``sg13g2_mcml:spec:nm1``, ``unmet:stretch:gain``, ``unmet:review:F2``
    * - F3
      - A divider of two latches at L = 0.26 µm with one S4 per clock wire sees ±165 mV of shifted clock at 0.5 GHz and ±81 mV at 4.5 GHz at ss, 125 °C, and divides up to 0.75 GHz against 1.0 GHz with an ideal shift. Its 6 µA sink slews the falling edge.
      - blocks the divider

@@ -191,7 +191,7 @@ The square law alone would let the gain row ask for only 2.12, but the measureme
 Measured NM/ΔV against A_v
 --------------------------
 
-The runs of this section were made on mcml_buf_1 before the stack study (commit 9c5e144), at a 0.35 V swing; the redrawn buffer at 0.30 V gives NM0/ΔV of 0.334 and a gain of 2.12 at slow_1p08V_125C (``doc/stack.rst``).
+The runs of this section were made on mcml_buf_1 before the stack study (commit 9c5e144), at a 0.35 V swing; the redrawn buffer at 0.30 V gives NM0/ΔV of 0.380 and a gain of 2.34 at slow_1p08V_125C (``doc/stack.rst``).
 
 The extracted mcml_buf_1 at the four corners, with the stand-in VN fixture at 50 µA, comes from ``signoff sim signoff/sg13g2_mcml.toml noise_margin gain --corner typ_1p20V_25C,slow_1p08V_125C,slow_1p08V_m40C,fast_1p32V_m40C --samples 0 -j 2``.
 A_v is the ``gain`` bench's slope at the crossing.

@@ -94,7 +94,7 @@ The density range stops at 4 µA/µm, where the window is still 145 mV wide, so 
 With one VN per bias domain the tail density is a library value, and a cell's tail width is its I_S over 2.5 µA/µm; the sizes reader refuses a tail that is off by more than 1% (``mcml::sizes::check_tail``).
 
 The shifter is S4, because it is the only candidate that keeps every headroom row at every condition and takes no DC current from its pin.
-It misses the settling rule: after 64 equal bits it takes 0.74 to 1.73 ns at the slow corners, against one stage delay of the buffer of about 0.17 to 0.31 ns (the Liberty delays below), so it is 4 to 10 times too slow for a clock or data input.
+It misses the settling rule: after 64 equal bits it takes 0.74 to 1.73 ns at the slow corners, against one stage delay of the buffer of about 0.19 to 0.35 ns (the Liberty delays below), so it is 4 to 10 times too slow for a clock or data input.
 That is the least miss among the four, since S2 and S3 are no faster and also miss the swing, and it stands on ``signoff/pending`` as ``unmet:study:shifter_settling``.
 The buffer is not hurt by it, because its shifter's input is tied to VDD and never moves.
 AND2 and the latch will need a faster lower-level input; the candidates are a shifter that runs at several times the current (a follower at 20 µA shifts 0.53 V cold and leaves the window), or a driver that produces the shifted levels itself, and this is left to the speed study and the latch.
@@ -102,7 +102,8 @@ AND2 and the latch will need a faster lower-level input; the candidates are a sh
 The buffer redrawn
 ------------------
 
-mcml_buf_1 now runs at I_S = 30 µA: a 12 µm tail, a pair of 6 fingers of 2.0 µm per side (12 µm, 2.5 µA/µm), a series device of 8 fingers of 1.5 µm (12 µm, the lower ON side of the same stack), 10 kΩ loads of six rppd segments, and one S4 shifter with its input tied to VDD for the series gate.
+mcml_buf_1 now runs at I_S = 30 µA: a 12 µm tail, a pair of 6 fingers of 2.0 µm per side (12 µm, 2.5 µA/µm), a series device of 8 fingers of 1.5 µm (12 µm, the lower ON side of the same stack), loads of six rppd segments (11.3 kΩ at typical resistors), and one S4 shifter with its input tied to VDD for the series gate.
+The loads are sized for the tail current that the stand-in VN gives at the typical corner (27.0 µA rather than 30 µA, finding F4), so that the typical swing is the library's 0.30 V; the sizing loop is to do the same with the same fixture.
 It is 28 sites wide (13.44 µm by 18.48 µm).
 The shifter is drawn by ``mcml::shifter``: its sink sits in the tail row on the cell's VN bar, the follower in the series row, and its output bus runs to the series gate contact.
 
@@ -114,12 +115,12 @@ figure                          before                now
 swing                           0.35 V                0.30 V
 static power, typical           61.4 µW               39.8 µW
 area                            168.5 µm²             248.4 µm²
-delay, typical (rise)           161 ps                278 ps
-delay, slow 125 °C (rise)       182 ps                309 ps
-delay at 20 ps and 5 fF, typ    85 ps                 169 ps
+delay, typical (rise)           161 ps                315 ps
+delay, slow 125 °C (rise)       182 ps                350 ps
+delay at 20 ps and 5 fF, typ    85 ps                 187 ps
 ==============================  ====================  ====================
 
-The current falls by a third, because the tail no longer carries 50 µA and the shifter needs 6 µA where the old follower needed 1.8.
+The current falls by a third, because the tail no longer carries 50 µA, although the shifter needs 6 µA where the old follower needed 1.8.
 The delay almost doubles: the same density at a lower current asks for larger loads and, at 2.5 µA/µm, a pair 1.5 times as wide, so R·C grows.
 The sizing loop may raise I_S within the 2 to 4 µA/µm range, but the density, not the current, sets the floor (finding R1).
 
@@ -127,34 +128,36 @@ Headroom of the extracted buffer
 --------------------------------
 
 ``signoff run signoff/sg13g2_mcml.toml`` runs ``headroom_buf`` on the extracted buffer at every locked corner, and the project's rows again at −40, 25 and 125 °C.
-VN comes from the stand-in fixture, so the tail carries 21.0 µA at ss, −40 °C and 26.3 to 28.9 µA elsewhere instead of 30 µA (finding F4 of ``doc/design_review.rst``).
+VN comes from the stand-in fixture, so the tail carries 21.0 µA at ss, −40 °C and 26.3 to 28.9 µA at the other corners instead of 30 µA (finding F4 of ``doc/design_review.rst``).
 
 ==========================  =============  ===============  ===============  ===============
 figure (mV, or as given)    typ 1.20 V     slow 125 °C      slow −40 °C      fast 1.32 V
 ==========================  =============  ===============  ===============  ===============
-tail                        235.6          106.4            **34.2**         383.8
-series device               223.6          169.2            307.3            244.9
+tail                        235.4          106.0            **34.1**         383.7
+series device               220.7          164.5            305.5            242.6
 shifter sink                656.6          508.1            511.0            805.6
 shifter follower            267.0          210.3            350.0            288.5
-ON pair device              69.6           2.4              195.9            94.0
+ON pair device              34.7           −34.5            165.8            60.2
 shift (V)                   0.396          0.378            0.451            0.394
-swing (V)                   0.265          0.285            **0.224**        0.257
-gain                        2.49           2.12             2.84             2.82
+swing (V)                   0.302          0.325            0.256            0.293
+gain                        2.76           2.34             3.16             3.12
+NM0 / ΔV                    0.451          **0.380**        0.500            0.505
 ==========================  =============  ===============  ===============  ===============
 
-At ss, 1.08 V the tail keeps 34.2, 61.2 and 106.4 mV at −40, 25 and 125 °C, so ``headroom_buf_tail`` and ``headroom_buf_tail_margin`` miss 50 mV cold and stand on ``signoff/pending`` with these values.
-The series device and the shifter's sink keep 107 mV or more at every corner and temperature, and those rows pass.
+These come from ``signoff sim signoff/sg13g2_mcml.toml swing_buf noise_margin gain headroom_buf --corner typ_1p20V_25C,slow_1p08V_125C,slow_1p08V_m40C,fast_1p32V_m40C``, the same benches that the whole sign-off runs.
+At ss, 1.08 V the tail keeps 34.1, 61.0 and 106.0 mV at −40, 25 and 125 °C, so ``headroom_buf_tail`` and ``headroom_buf_tail_margin`` miss 50 mV cold and stand on ``signoff/pending`` with these values.
+The series device keeps 96.5 mV or more and the shifter's sink 508 mV or more at every corner and temperature, and those rows pass.
 The ON pair device is stated, not gated (it sits at V_GS − ΔV, finding R5).
-The cold swing of 0.224 V misses ``swing_buf`` (0.25 V): the stand-in's diode copy runs at V_DS = V_GS while the cold tail runs near V_DSAT, and mcml_bias is to hold the swing instead.
+NM at ss, 125 °C is 0.380·ΔV at a gain of 2.34, still under 0.4 (``nm0`` and ``nm1`` stay pending).
 
 ``drive_shifted`` drives one and then four stacks, each with two library shifters on its lower pair, from the extracted buffer.
 Neither of the buffer's levels moves by more than 0.5 µV between no load and four loads at any corner, because the shifter presents only gates; a shifter planted in ``tests/test_dc_benches.py`` that draws its current from the pin through 20 kΩ moves them by 236 mV.
-The driven stacks keep 105.8 mV on the lower ON device and 267 mV on the shifter sinks at worst, and 38.1 mV on the tail at ss, −40 °C, the same cold shortfall as the buffer's own tail.
+The driven stacks keep 105.9 mV on the lower ON device and 267 mV on the shifter sinks at worst, and 38.0 mV on the tail at ss, −40 °C, the same cold shortfall as the buffer's own tail.
 
 What is still open
 ------------------
 
-The choice keeps every row except the cold tail at the stand-in's VN and the settling rule, and the review of the choice (F1 to F5 in ``doc/design_review.rst``) found it thinner than these figures suggest.
+The choice keeps every row except the cold tail at the stand-in's VN, NM at ss, 125 °C and the settling rule, and the review of the choice (F1 to F5 in ``doc/design_review.rst``) found it thinner than these figures suggest.
 With the tail current held at 30 µA, as mcml_bias will hold it, the cold tail keeps only 5 to 18 mV, because a follower's shift spreads over about 145 mV of process and temperature, as wide as the window itself.
-The buffer's gain at 125 °C is 2.12, so NM at ss, 125 °C is 0.33·ΔV; the 0.30 V swing needs more g_m/I_D than 2.5 µA/µm gives hot.
+The buffer's gain at ss, 125 °C is 2.34, so NM there is 0.38·ΔV; the 0.30 V swing needs more g_m/I_D than 2.5 µA/µm gives hot.
 A shift that tracks the window rather than V_T, with an I·R part whose sink keeps headroom at the low input level, and a stand-in VN that holds I_S, are the next steps; they belong to mcml_bias and the sizing loop, and the rows above stay pending until then.

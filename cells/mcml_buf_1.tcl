@@ -64,8 +64,7 @@ proc mcml_buf_1::layout {} {
     # shifter on the left: sink in the tail row, follower in row 2, its
     # output bus ending at the series device's gate contact
     set follower_size [dict get $shifter_size follower]
-    set follower_width [expr {[dict get $follower_size nf] * [dict get $follower_size l] \
-        + ([dict get $follower_size nf] - 1) * 0.38 + 0.68}]
+    set follower_width [mcml::mos_width [dict get $follower_size nf] [dict get $follower_size l]]
     set sh_x [mcml::snap [expr {0.50 + $follower_width + 0.30}]]
     set shifter [mcml::shifter 0.50 $row2 $bus_lo $sh_x [expr {$sh_y + 0.155}]]
     set sink [dict get $shifter sink]

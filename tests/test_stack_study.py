@@ -258,3 +258,34 @@ def test_hang_guard_fails(tmp_path):
     text = study.deck_text(study.WINDOW_DECK, HOT, POINT.parameters())
     with pytest.raises(study.StudyError, match="hung"):
         study.run_ngspice(tmp_path, text, timeout=0.01)
+
+
+# the candidate the study chose is the library's shifter, device for device
+
+def library_shifter():
+    found = {}
+    for line in (ROOT / "sizes" / "library.tcl").read_text().splitlines():
+        fields = line.split()
+        if fields[:1] == ["shifter"]:
+            values = dict(zip(fields[2::2], fields[3::2]))
+            found[fields[1]] = (int(values["nf"]), float(values["w"]), float(values["l"]))
+    return found
+
+
+def s4_devices():
+    text = study.SHIFTER_DECK.read_text()
+    body = text[text.index(".subckt shifter_s4"):]
+    body = body[:body.index(".ends")]
+    found = {}
+    for line in body.splitlines()[1:]:
+        fields = line.split()
+        values = dict(field.split("=") for field in fields[6:])
+        width = float(values["w"].rstrip("u"))
+        count = int(values["ng"])
+        found[fields[0][1:]] = (count, width / count, float(values["l"].rstrip("u")))
+    return found
+
+
+def test_chosen_shifter_is_the_library_shifter():
+    assert study.SHIFTERS["S4"].subckt == "shifter_s4"
+    assert s4_devices() == library_shifter()

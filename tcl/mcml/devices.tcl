@@ -19,7 +19,7 @@ proc mcml::nmos {x y nf w l} {
     set strip_gap 0.38
     set end_strip 0.34
     set pitch [expr {$l + $strip_gap}]
-    set width [expr {$nf * $l + ($nf - 1) * $strip_gap + 2 * $end_strip}]
+    set width [mos_width $nf $l]
 
     box values ${x}um [snap [expr {$y - $ext}]]um ${x}um [snap [expr {$y - $ext}]]um
     set name mos[incr serial]
@@ -44,6 +44,12 @@ proc mcml::nmos {x y nf w l} {
     }
     return [dict create x0 $x y0 $y x1 [snap [expr {$x + $width}]] \
         y1 [snap [expr {$y + $w}]] w $w l $l nf $nf strips $strips fingers $fingers]
+}
+
+# Width of the Activ of an nf-finger device of length l, as the generator
+# draws it: 0.34 um end strips and 0.38 um between fingers.
+proc mcml::mos_width {nf l} {
+    return [expr {$nf * $l + ($nf - 1) * 0.38 + 2 * 0.34}]
 }
 
 # Extend the Metal1 of strip j from the device to height y.

@@ -31,7 +31,7 @@ proc mcml::shifter_devices {prefix input output} {
 # x in the row at row_y, and the output bus between them from x to out_x,
 # where the caller's gate contact sits. The follower's drains and gate go
 # to VDD on Metal2 up its left edge. Returns the sink's geometry (its gates
-# join the caller's VN bar), the follower's, and the bus's two edges.
+# join the caller's VN bar) and the follower's.
 proc mcml::shifter {x row_y bus_lo out_x out_top} {
     set part [dict get [library] shifter]
     set bus_hi [expr {$bus_lo + 0.30}]
@@ -68,5 +68,5 @@ proc mcml::shifter {x row_y bus_lo out_x out_top} {
     rect m2 [expr {$vdd_x - 0.15}] $vdd_bar [expr {$vdd_x + 0.15}] [frame ntap_bottom]
     via1 $vdd_x [frame ntap_bottom]
 
-    return [dict create sink $sink follower $follower vdd_right $vdd_right vdd_bar $vdd_bar]
+    return [dict create sink $sink follower $follower]
 }

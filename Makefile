@@ -13,15 +13,17 @@ BUILT_CDL := $(CELLS:%=build/cdl/%.cdl)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CONFIG := signoff/sg13g2_mcml.toml signoff/sg13g2_mcml.limits.toml
 
-.PHONY: all views signoff test clean commit-views
+.PHONY: all views block signoff test clean commit-views
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: views signoff
+all: views block signoff
 
 views: $(GDS) $(BUILT_LEF) $(BUILT_CDL) build/characterise.done
 
-signoff: views
+block: build/block/mcml_block.gds
+
+signoff: views block
 	signoff run signoff/sg13g2_mcml.toml
 
 test:
@@ -61,6 +63,24 @@ build/characterise.done: $(EXTRACTED) $(BUILT_LEF) $(CELLS:%=cells/%.tcl) sizes/
 	rm -rf build/lib build/verilog build/characterise
 	tclsh scripts/characterise.tcl . signoff/sg13g2_mcml.toml build
 	touch $@
+
+# The block: netlist from the drawn row cells, OpenROAD on the committed
+# LEF, then the cells' GDS placed by the routed database.
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+BLOCK_LEFS := lef/mcml_site.lef $(CELLS:%=lef/%.lef)
+
+build/block/mcml_block.v: block/netlist.tcl $(CONFIG) $(PACKAGE)
+	mkdir -p build/block
+	tclsh block/netlist.tcl signoff/sg13g2_mcml.toml $@
+
+build/block/mcml_block.odb: build/block/mcml_block.v block/pnr.tcl $(BLOCK_LEFS)
+	BLOCK_NETLIST=$< BLOCK_LEFS="$(BLOCK_LEFS)" BLOCK_OUT=build/block \
+	    openroad -exit -no_init block/pnr.tcl > build/block/pnr.log 2>&1 \
+	    || { tail -20 build/block/pnr.log; exit 1; }
+	grep '^pnr:' build/block/pnr.log
+
+build/block/mcml_block.gds: build/block/mcml_block.odb block/gds.py $(GDS)
+	$(PYTHON_EXE) block/gds.py build/block/mcml_block.def $@ $(TECH_LEF) $(BLOCK_LEFS) -- $(GDS)
 
 # Copy the rebuilt views over the committed ones, after a change that moves them.
 commit-views: views

@@ -148,18 +148,29 @@ proc mcml_buf_1::layout {} {
     }
     set y_x [mcml::strip_x $pair 4]
     mcml::via1 $y_x $y_y
+    set lines {}
     foreach {start step line_y} [list $y_x $pitch $y_y [expr {$y_x - $pitch}] -$pitch $y_n_y] {
         set first [mcml::rppd_load $start $step $rppd_y $load $ntap $height]
-        mcml::rect m2 [expr {[dict get $first x] - 0.15}] $line_y \
-            [expr {[dict get $first x] + 0.15}] [dict get $first bottom]
+        set line [list [expr {[dict get $first x] - 0.155}] [expr {$line_y - 0.155}] \
+            [expr {[dict get $first x] + 0.155}] [dict get $first bottom]]
+        mcml::rect m2 {*}$line
         mcml::via1 [dict get $first x] [dict get $first bottom]
+        lappend lines $line
     }
 
-    # pins
+    # pins, with the Metal2 of their own net that lies over them
     set ports [ports]
-    foreach {name shape} [list A $a_pin A_N $a_n_pin Y $y_pin Y_N $y_n_pin] {
-        mcml::pin $name m1 {*}$shape [expr {[lsearch $ports $name] + 1}] signal \
-            [expr {[string match Y* $name] ? "output" : "input"}]
+    set shapes [list \
+        A   [list m1 $a_pin] \
+        A_N [list m1 $a_n_pin] \
+        Y   [list m1 $y_pin m2 [lindex $lines 0]] \
+        Y_N [list m1 $y_n_pin m2 [dict get $pair a_join_rect]] \
+    ]
+    foreach {name pieces} $shapes {
+        foreach {layer shape} $pieces {
+            mcml::pin $name $layer {*}$shape [expr {[lsearch $ports $name] + 1}] signal \
+                [expr {[string match Y* $name] ? "output" : "input"}]
+        }
     }
     mcml::frame_pins $width $ports
 }

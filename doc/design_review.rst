@@ -57,7 +57,7 @@ Findings of the plan's review
      - The block listed cells drawn last, so it could not link while only the first four existed.
      - blocks the library
      - The block netlist is generated from the drawn cells; undrawn cells stand as ``unbuilt:`` rows.
-     - the configuration lists only mcml_buf_1 and the pending list holds every undrawn cell; the block is not built: ``unbuilt:review:R6``, ``sg13g2_mcml:routed``
+     - ``block/netlist.tcl`` writes the block's netlist from the drawn row cells of the configuration and refuses a cell it does not know; ``tests/test_block.py`` checks that every drawn row cell is instantiated; the block of 12 mcml_buf_1 passes ``routed`` (doc/block.rst)
    * - R7
      - A bias fixture on the cell's VDD doubles its static current and breaks the leakage check.
      - blocks the library

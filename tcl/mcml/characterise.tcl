@@ -27,18 +27,11 @@ namespace eval mcml::characterise {
 
 # Configuration
 
-# A TOML file as a dict, through Python's reader; the Tcl in the kit's tools
-# has no TOML package.
 proc mcml::characterise::toml {path} {
-    package require json
-    if {![file readable $path]} {
-        error "characterise: cannot read $path"
+    if {[catch {mcml::toml $path} message]} {
+        error "characterise: $message"
     }
-    set script {import json, sys, tomllib; print(json.dumps(tomllib.load(open(sys.argv[1], "rb"))))}
-    if {[catch {exec python3 -c $script $path} text]} {
-        error "characterise: $path is not valid TOML: $text"
-    }
-    return [json::json2dict $text]
+    return $message
 }
 
 # The corners of a configuration and the files it includes, merged by name.

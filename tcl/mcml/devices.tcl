@@ -187,7 +187,8 @@ proc mcml::tail {x size} {
 }
 
 # One poly bar under the gates of the listed devices (all in the tail row),
-# tied to the VN track by a single contact at x.
+# tied to the VN track by a single contact at x. The via takes no Metal2 pad
+# of its own, because one would stick out of the track and out of the VN pin.
 proc mcml::vn_gates {devices x} {
     set vn [frame vn_y]
     set left [expr {$x - 0.15}]
@@ -204,7 +205,8 @@ proc mcml::vn_gates {devices x} {
         }
     }
     polycontact $x $vn
-    via1 $x $vn
+    centred m1 $x $vn 0.31 0.31
+    centred via1 $x $vn 0.20 0.20
 }
 
 # The always-on series device: its gates on a bar under it that reaches
@@ -247,8 +249,9 @@ proc mcml::pair {x y size a_join b_join} {
         stripe $device $j [expr {$a_join + 0.155}]
         via1 [strip_x $device $j] $a_join
     }
-    rect m2 [expr {[strip_x $device [lindex $a_drains 0]] - 0.155}] [expr {$a_join - 0.15}] \
-        [expr {[strip_x $device [lindex $a_drains end]] + 0.155}] [expr {$a_join + 0.15}]
+    set a_join_rect [list [expr {[strip_x $device [lindex $a_drains 0]] - 0.155}] [expr {$a_join - 0.155}] \
+        [expr {[strip_x $device [lindex $a_drains end]] + 0.155}] [expr {$a_join + 0.155}]]
+    rect m2 {*}$a_join_rect
     foreach j $b_drains {
         stripe $device $j [expr {$b_join + 0.155}]
     }
@@ -256,6 +259,7 @@ proc mcml::pair {x y size a_join b_join} {
         [expr {[strip_x $device [lindex $b_drains end]] + 0.13}] [expr {$b_join + 0.155}]
     dict set device a_drains $a_drains
     dict set device b_drains $b_drains
+    dict set device a_join_rect $a_join_rect
     return $device
 }
 

@@ -12,6 +12,23 @@ proc mcml::ring {kind x0 y0 x1 y1} {
     }
 }
 
+# The ring lines on y = 0 and y = height are shared with the next row, where
+# a cell may start at any site. Magic centres its contact array in each
+# cell, so those lines get one contact per site, at the site's centre, and
+# cells in neighbouring rows lay the same contacts, flipped or not.
+proc mcml::shared_line_contacts {contact diffusion y sites} {
+    set site [frame site_width]
+    set half [expr {[frame ring_metal] / 2.0}]
+    set inset [expr {0.30 - $half}]
+    rect m1 $inset [expr {$y - $half}] [expr {$sites * $site - $inset}] [expr {$y + $half}]
+    erase $contact
+    paint m1
+    paint $diffusion
+    foreach index [range 0 $sites] {
+        centred $contact [expr {($index + 0.5) * $site}] $y 0.16 0.16
+    }
+}
+
 # Draw the frame of a cell 'sites' wide. The rail and ring pieces on the
 # edges are centred on them, so that neighbours merge with no gap.
 proc mcml::draw_frame {sites} {
@@ -28,6 +45,8 @@ proc mcml::draw_frame {sites} {
     ring ptap 0 0 $width [frame ptap_top]
     rect nwell -$overhang [frame nwell_bottom] [expr {$width + $overhang}] [expr {$height + $overhang}]
     ring ntap 0 [frame ntap_bottom] $width $height
+    shared_line_contacts psc psd 0 $sites
+    shared_line_contacts nsc nsd $height $sites
 
     # VN track, full width so that it joins by abutment
     set vn_half [expr {[frame vn_width] / 2.0}]

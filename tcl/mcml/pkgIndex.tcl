@@ -1,5 +1,6 @@
 package ifneeded mcml 0.1 [list apply {{dir} {
     source [file join $dir rules.tcl]
+    source [file join $dir config.tcl]
     source [file join $dir sizes.tcl]
     source [file join $dir schematic.tcl]
     source [file join $dir shifter.tcl]

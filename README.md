@@ -7,7 +7,7 @@ Every gate steers a constant tail current into one of two rppd loads, so each si
 Cells are Tcl procedures that place Magic's SG13G2 device generators in a fixed frame.
 The same Tcl package writes each cell's CDL from its device list and sizes, never from the layout.
 The characteriser simulates the extracted cells at every corner of the specification and writes the Liberty and Verilog views, timed at the differential crossings (doc/characterisation.rst).
-The frame is described in doc/frame.rst, the two-level stack, the library swing and the level shifter in doc/stack.rst, and the findings of the plan's review with the runs that cover them in doc/design_review.rst.
+The frame is described in doc/frame.rst, the routed block in doc/block.rst, the two-level stack, the library swing and the level shifter in doc/stack.rst, and the findings of the plan's review with the runs that cover them in doc/design_review.rst.
 
 ## What it needs
 
@@ -15,7 +15,8 @@ The frame is described in doc/frame.rst, the two-level stack, the library swing 
 |---|---|
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | Magic tech and generators, KLayout DRC deck, ngspice models |
 | Magic | layout, GDS and LEF |
-| KLayout (`$PYTHON_EXE` with the `klayout` module) | EXTBlock over the rppd loads |
+| KLayout (`$PYTHON_EXE` with the `klayout` module) | EXTBlock over the rppd loads, the block's GDS |
+| OpenROAD | placing and routing the block |
 | ngspice | characterisation, benches and study decks |
 | tclsh 8.6 with tcllib | CDL, site LEF, characterisation, Liberty and Verilog |
 | Python 3.11 or later with pytest and numpy | tests, and the TOML reader of the characteriser |
@@ -30,7 +31,8 @@ Until then the open items stand in signoff/pending, a row each with its reason.
     make         # build the library from source and run the sign-off
     make test    # run the tests
 
-`make views` builds without the sign-off. It runs `signoff extract` on each cell and characterises the extracted netlists on every core (`MCML_JOBS=N` sets fewer), printing the number of ngspice runs and their time.
+`make views` builds the cells and their views without the sign-off. It runs `signoff extract` on each cell and characterises the extracted netlists on every core (`MCML_JOBS=N` sets fewer), printing the number of ngspice runs and their time.
+`make block` places and routes the block of every drawn row cell with OpenROAD (doc/block.rst).
 `make commit-views` copies the rebuilt LEF, CDL, Liberty and Verilog over the committed ones after a change that moves them; the sign-off checks that the two agree.
 `scripts/run_deck.sh benches/study/NAME.sp` runs a study deck on the committed CDL with the kit's models, in its own folder under build/study.
 `python3 scripts/stack_study.py windows` and `python3 scripts/stack_study.py shifters` run the stack study (doc/stack.rst) on at most four cores (`MCML_JOBS=N` sets fewer) and print its tables.
@@ -39,6 +41,7 @@ Until then the open items stand in signoff/pending, a row each with its reason.
 
 | folder | content |
 |---|---|
+| block/ | the block's netlist generator, OpenROAD script and GDS writer |
 | tcl/mcml/ | the Tcl package: rules and frame numbers, frame, devices, level shifter, sizes reader, schematic writer, build, characteriser, Liberty and Verilog writers |
 | cells/ | one Tcl file per cell: its ports, device list and layout procedure |
 | sizes/ | sizes per cell, and the library's swing, tail density, pair range and shifter in sizes/library.tcl |
@@ -47,4 +50,4 @@ Until then the open items stand in signoff/pending, a row each with its reason.
 | signoff/ | the configuration, the locked limits copy and the pending list |
 | scripts/ | batch Magic, KLayout and ngspice drivers, and the stack study |
 | tests/ | pytest; tests/cases holds inputs the project writes, tests/faults the planted faults |
-| doc/ | frame, characterisation, noise margin, design review |
+| doc/ | frame, block, characterisation, noise margin, stack study, design review |

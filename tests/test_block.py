@@ -1,15 +1,12 @@
 import json
 import re
-import tomllib
 
 import pytest
 
+import lef
 from conftest import CASES, MAGICRC, PDK_ROOT, PYTHON_EXE, ROOT, run
 
-CONFIG = tomllib.loads((ROOT / "signoff" / "sg13g2_mcml.toml").read_text())
-ROW_CELLS = [cell for cell in CONFIG["library"]["cells"]
-             if not any(table.get("name") == cell and table.get("row") is False
-                        for table in CONFIG.get("cell", []))]
+ROW_CELLS = lef.ROW_CELLS
 ROUTING = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 TECH_LEF = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 SITE = 0.48
@@ -20,34 +17,6 @@ LANDINGS = [(0.29, 0.21), (0.21, 0.29)]
 
 
 # LEF macros
-
-def lef_shapes(text):
-    """PIN rects by name and OBS rects, each as (layer, x0, y0, x1, y1)."""
-    pins = {}
-    obstructions = []
-    blocks = re.findall(r"^\s*PIN (\S+)\s*\n(.*?)^\s*END \1\s*$", text, re.M | re.S)
-    blocks += [("", body) for body in re.findall(r"^\s*OBS\s*\n(.*?)^\s*END\s*$", text, re.M | re.S)]
-    if not blocks:
-        raise ValueError("no PIN or OBS in the LEF")
-    for name, body in blocks:
-        layer = None
-        rects = []
-        for line in body.splitlines():
-            words = line.strip().rstrip(" ;").split()
-            if words[:1] == ["LAYER"]:
-                layer = words[1]
-            elif words[:1] == ["RECT"]:
-                if len(words) != 5 or layer is None:
-                    raise ValueError(f"garbled line '{line.strip()}'")
-                rects.append((layer, *map(float, words[1:])))
-        if not name:
-            obstructions.extend(rects)
-        elif not rects:
-            raise ValueError(f"pin {name} has no RECT")
-        else:
-            pins[name] = rects
-    return pins, obstructions
-
 
 def overlaps(a, b):
     return a[0] < b[2] - 1e-9 and b[0] < a[2] - 1e-9 and a[1] < b[3] - 1e-9 and b[1] < a[3] - 1e-9
@@ -70,7 +39,7 @@ def free_landing(rect, blockers):
 
 
 def inaccessible_pins(text):
-    pins, obstructions = lef_shapes(text)
+    pins, obstructions = lef.read(text)
     shut = []
     for name, rects in pins.items():
         reachable = False
@@ -109,13 +78,8 @@ def test_a_free_end_on_either_side_is_found():
 
 
 def test_a_garbled_rect_fails():
-    with pytest.raises(ValueError, match="garbled"):
-        lef_shapes((CASES / "block" / "garbled_rect.lef").read_text())
-
-
-def test_a_lef_with_no_macro_body_fails():
-    with pytest.raises(ValueError, match="no PIN or OBS"):
-        lef_shapes("VERSION 5.7 ;\nEND LIBRARY\n")
+    with pytest.raises(ValueError, match="garbled RECT"):
+        inaccessible_pins((CASES / "block" / "garbled_rect.lef").read_text())
 
 
 # netlist generator
@@ -402,7 +366,7 @@ print(json.dumps(stray))
 def own_metal_outside_pins(gds, lef_text, tmp_path):
     script = tmp_path / "nets.py"
     script.write_text(NETS)
-    pins, _ = lef_shapes(lef_text)
+    pins, _ = lef.read(lef_text)
     code, stdout, stderr = run([PYTHON_EXE, script, gds, json.dumps(pins)])
     assert code == 0, stderr
     return json.loads(stdout)

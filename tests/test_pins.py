@@ -3,35 +3,17 @@ import re
 
 import pytest
 
+import lef
 from conftest import ROOT
 
 SITE = 0.48
 TRACK = 0.42
 VIA_HALF = 0.095
-CELLS = ["mcml_buf_1"]
 PAIRS = [("A", "A_N"), ("Y", "Y_N")]
 
 
 def lef_pins(text):
-    pins = {}
-    for name, body in re.findall(r"^\s*PIN (\S+)\n(.*?)^\s*END \1\s*$", text, re.M | re.S):
-        layer = None
-        rects = []
-        for line in body.splitlines():
-            line = line.strip()
-            if line.startswith("LAYER"):
-                layer = line.split()[1]
-            elif line.startswith("RECT"):
-                values = line.rstrip(" ;").split()[1:]
-                if len(values) != 4:
-                    raise ValueError(f"pin {name}: garbled RECT '{line}'")
-                rects.append((layer, *map(float, values)))
-        if not rects:
-            raise ValueError(f"pin {name} has no RECT")
-        pins[name] = rects
-    if not pins:
-        raise ValueError("no PIN in the LEF")
-    return pins
+    return lef.read(text)[0]
 
 
 # a via1 fits with V1.c (0.01) on two sides and V1.c1 (0.05) on the other two
@@ -70,7 +52,7 @@ def vn_band():
     return y - width / 2, y + width / 2
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", lef.ROW_CELLS)
 def test_pair_pins_sit_on_neighbouring_metal2_tracks(cell):
     pins = lef_pins((ROOT / "lef" / f"{cell}.lef").read_text())
     for wire, complement in PAIRS:
@@ -81,7 +63,7 @@ def test_pair_pins_sit_on_neighbouring_metal2_tracks(cell):
             f"{cell}: {wire} on tracks {sorted(ours)}, {complement} on {sorted(theirs)}"
 
 
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell", lef.ROW_CELLS)
 def test_no_signal_pin_under_the_vn_track(cell, vn_band):
     pins = lef_pins((ROOT / "lef" / f"{cell}.lef").read_text())
     low, high = vn_band

@@ -21,6 +21,7 @@ if {[catch {
         set cell [${name}::logic]
         dict set cell name $name
         dict set cell ports [${name}::ports]
+        dict set cell bias [mcml::characterise::bias_pins $configuration $name]
         dict set cell netlist [file join $root build extracted $name.spice]
         dict set cell area [mcml::liberty::area [file join $root build lef $name.lef]]
         lappend cells $cell

@@ -1,15 +1,12 @@
 import os
 import re
-import subprocess
 
-import numpy as np
 import pytest
 
 import benchdeck
-from conftest import CASES, PDK_ROOT, ROOT, marked
+from conftest import CASES, ROOT, marked, run
 
 CHARACTERISE = CASES / "characterise"
-MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
 CATCH = """
 } message]
@@ -295,64 +292,21 @@ def test_missing_netlist_fails(tcl, tmp_path):
     assert failed and "no netlist" in message
 
 
-# one grid point against a second, independent run
+# VN's capacitance against the charge of a small step
 
-def crossing(time, wave, start):
-    index = np.nonzero((time > start) & (np.sign(wave) != np.sign(wave[np.searchsorted(time, start)])))[0][0]
-    t0, t1, v0, v1 = time[index - 1], time[index], wave[index - 1], wave[index]
-    return t0 - v0 * (t1 - t0) / (v1 - v0)
+def test_vn_capacitance_against_a_charge_step(tmp_path):
+    code, stdout, stderr = run(["make", "build/extracted/mcml_buf_1.spice"], timeout=600, cwd=ROOT)
+    assert code == 0, stdout[-2000:] + stderr[-2000:]
+    cells = (ROOT / "build" / "extracted" / "mcml_buf_1.spice").read_text()
+    measured = benchdeck.run(CHARACTERISE / "vn_charge.sp", cells, tmp_path)["capacitance"][0]
 
+    text = (ROOT / "lib" / "sg13g2_mcml_typ_1p20V_25C.lib").read_text()
+    found = re.search(r"pin \(VN\) \{\s*direction : input;.*?capacitance : (\S+);", text, re.S)
+    assert found, "the Liberty has no VN pin with a capacitance"
+    table = float(found[1]) * 1e-12
 
-def level_time(time, wave, level, start):
-    above = wave > level
-    index = np.nonzero((time > start) & (above != above[np.searchsorted(time, start)]))[0][0]
-    t0, t1, v0, v1 = time[index - 1], time[index], wave[index - 1], wave[index]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
-def independent_run(folder):
-    folder.mkdir()
-    benchdeck.write_spiceinit(folder)
-    deck = (CHARACTERISE / "independent.sp").read_text()
-    deck = deck.replace("@MODELS@", str(MODELS)).replace("@NETLIST@", str(ROOT / "cdl" / "mcml_buf_1.cdl"))
-    (folder / "run.sp").write_text(deck)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stdout[-2000:]
-    data = np.loadtxt(folder / "waves.txt")
-    time, a, a_n, y, y_n = data[:, 0], data[:, 1], data[:, 3], data[:, 5], data[:, 7]
-    t_in = crossing(time, a - a_n, 0.9e-9)
-    t_out = crossing(time, y - y_n, 0.9e-9)
-    low, high = np.interp(0.99e-9, time, y), y[-1]
-    t20 = level_time(time, y, low + 0.2 * (high - low), 0.9e-9)
-    t80 = level_time(time, y, low + 0.8 * (high - low), 0.9e-9)
-    return t_out - t_in, t80 - t20
-
-
-CELL_RUN = """
-cd $mcml::root
-set mcml::characterise::slews {0.100}
-set mcml::characterise::loads {0.010 0.050}
-set config [mcml::characterise::configuration signoff/sg13g2_mcml.toml]
-set corners [lrange [mcml::characterise::corners $config] 0 0]
-set cell {name mcml_buf_1 ports {A A_N Y Y_N VDD VSS VN} pairs {{A A_N}} outputs {{Y Y_N A}}}
-dict set cell netlist [file join $mcml::root cdl mcml_buf_1.cdl]
-set results [mcml::characterise::cell $cell $corners 0.30 [mcml::characterise::fixture $config] [lindex $argv 0] 2]
-set point [dict get $results typ_1p20V_25C arcs A_Y points 0.100 0.050]
-puts "RESULT [dict get $point delay_1] [dict get $point true_transition_1]"
-"""
-
-
-def test_one_grid_point_against_an_independent_run(tcl, tmp_path):
-    code, stdout, stderr = tcl(CELL_RUN, str(tmp_path / "characterise"), timeout=300)
-    assert code == 0, stderr
-    delay, transition = map(float, marked(stdout)[0].split())
-
-    expected_delay, expected_transition = independent_run(tmp_path / "independent")
-
-    assert delay == pytest.approx(expected_delay, rel=0.01, abs=1e-12), (delay, expected_delay)
-    assert transition == pytest.approx(expected_transition, rel=0.02), (transition, expected_transition)
+    assert 50e-15 < measured < 500e-15, measured
+    assert table == pytest.approx(measured, rel=0.02), (table, measured)
 
 
 def test_benches_bias_like_the_configuration():

@@ -17,9 +17,15 @@ namespace eval mcml::characterise {
 
     variable run_seconds 600
 
-    # largest time step in ns; the PWL corners and the error control keep
-    # the steps short on the edges
+    # bias ports' capacitance from their AC current, well below any pole
+    variable bias_frequency 1e6
+
+    # largest time step in ns, and the least number of steps across an input
+    # ramp and across an output edge (the calibrated settling time at that load)
     variable largest_step 0.05
+    variable ramp_steps 40
+    variable edge_steps 200
+    variable method trap
 
     # runs and ngspice seconds so far, for the budget line
     variable spent [dict create runs 0 seconds 0.0]
@@ -93,6 +99,22 @@ proc mcml::characterise::configuration {path} {
     return $config
 }
 
+# The ports that are no signal (VN), from the cell's own table or the library's.
+proc mcml::characterise::bias_pins {config name} {
+    set bias {}
+    if {[dict exists $config library bias]} {
+        set bias [dict get $config library bias]
+    }
+    if {[dict exists $config cell]} {
+        foreach table [dict get $config cell] {
+            if {[dict exists $table name] && [dict get $table name] eq $name && [dict exists $table bias]} {
+                set bias [dict get $table bias]
+            }
+        }
+    }
+    return [dict keys $bias]
+}
+
 proc mcml::characterise::fixture {config} {
     if {![dict exists $config library fixture]} {
         return ""
@@ -116,6 +138,22 @@ proc mcml::characterise::header {corner title} {
 
 proc mcml::characterise::instance {cell ports} {
     return "xdut [join $ports] $cell"
+}
+
+# A bias port reaches the cell through a probe source, whose AC current
+# gives the port's capacitance without the fixture's own.
+proc mcml::characterise::probed_instance {cell ports bias} {
+    set nodes {}
+    set probes {}
+    foreach port $ports {
+        if {$port in $bias} {
+            lappend nodes ${port}_pin
+            lappend probes "vprobe_$port $port ${port}_pin dc 0 ac 1"
+        } else {
+            lappend nodes $port
+        }
+    }
+    return [list "xdut [join $nodes] $cell" {*}$probes]
 }
 
 proc mcml::characterise::levels {corner swing} {
@@ -143,10 +181,11 @@ proc mcml::characterise::format_number {value} {
 # The static deck: an operating point in every state that the runs use, for
 # leakage and for the settled output levels.
 proc mcml::characterise::static_deck {job} {
+    variable bias_frequency
     dict with job {}
     set lines [list [header $corner "$cell static states at [dict get $corner name]"]]
     lappend lines ".include $netlist" $fixture
-    lappend lines "vvdd VDD 0 {vdd}" "vvss VSS 0 0" [instance $cell $ports]
+    lappend lines "vvdd VDD 0 {vdd}" "vvss VSS 0 0" {*}[probed_instance $cell $ports $bias]
     set index 0
     set control {}
     foreach state $states {
@@ -165,6 +204,14 @@ proc mcml::characterise::static_deck {job} {
             set wire [string tolower $output]
             lappend control "let level_${index}_$wire = v($output)"
             lappend control "echo \"level_${index}_$wire = \$&level_${index}_$wire\""
+        }
+        if {[llength $bias]} {
+            lappend control "ac lin 1 $bias_frequency $bias_frequency"
+        }
+        foreach port $bias {
+            set name bias_${index}_[string tolower $port]
+            lappend control "let $name = imag(i(vprobe_$port) / v(${port}_pin)) / (2 * pi * $bias_frequency)" \
+                "echo \"$name = \$&$name\""
         }
         incr index
     }
@@ -190,7 +237,8 @@ proc mcml::characterise::circuit {job title true_points complement_points} {
     foreach output $outputs {
         lappend lines "cload_$output $output 0 ${load}p"
     }
-    lappend lines ".option method=gear reltol=1e-4 klu"
+    variable method
+    lappend lines ".option method=$method reltol=1e-4 klu"
     return $lines
 }
 
@@ -198,13 +246,21 @@ proc mcml::characterise::circuit {job title true_points complement_points} {
 # falls at t2, with the side pairs held, and both output wires loaded alike.
 proc mcml::characterise::transient_deck {job} {
     variable largest_step
+    variable ramp_steps
+    variable edge_steps
     dict with job {}
     lassign [levels $corner $swing] low high
     set ramp [expr {$slew / 0.6}]
     set t1 [expr {max(0.05, 2.0 * $ramp)}]
     set t2 [expr {$t1 + $ramp + $edge}]
     set stop [expr {$t2 + $ramp + $edge}]
-    set step [expr {min($largest_step, $stop / 100.0)}]
+    variable slews
+    variable loads
+    set step [expr {min($largest_step, $edge / $edge_steps)}]
+    if {$slew == [lindex $slews 0] && $load == [lindex $loads 0]} {
+        set step [expr {min($step, $ramp / $ramp_steps)}]
+    }
+    set lead [expr {$ramp / 2.0}]
 
     set rise "0 $low ${t1}n $low [expr {$t1 + $ramp}]n $high ${t2}n $high [expr {$t2 + $ramp}]n $low"
     set fall "0 $high ${t1}n $high [expr {$t1 + $ramp}]n $low ${t2}n $low [expr {$t2 + $ramp}]n $high"
@@ -230,23 +286,26 @@ proc mcml::characterise::transient_deck {job} {
             lappend control "meas tran ${wire}_$name find v($output) at=$at"
         }
         # 20% and 80% of the wire's own settled swing on each edge
-        foreach {edge from to after} [list 1 start middle $t1 2 middle end $t2] {
+        foreach {index from to after} [list 1 start middle $t1 2 middle end $t2] {
             lappend control \
-                "let ${wire}_lo_$edge = ${wire}_$from + 0.2 * (${wire}_$to - ${wire}_$from)" \
-                "let ${wire}_hi_$edge = ${wire}_$from + 0.8 * (${wire}_$to - ${wire}_$from)" \
-                "meas tran ${wire}_t20_$edge when v($output)=\$&${wire}_lo_$edge cross=1 from=${after}n" \
-                "meas tran ${wire}_t80_$edge when v($output)=\$&${wire}_hi_$edge cross=1 from=${after}n"
+                "let ${wire}_lo_$index = ${wire}_$from + 0.2 * (${wire}_$to - ${wire}_$from)" \
+                "let ${wire}_hi_$index = ${wire}_$from + 0.8 * (${wire}_$to - ${wire}_$from)" \
+                "meas tran ${wire}_t20_$index when v($output)=\$&${wire}_lo_$index cross=1 from=${after}n" \
+                "meas tran ${wire}_t80_$index when v($output)=\$&${wire}_hi_$index cross=1 from=${after}n"
         }
     }
-    lappend control \
-        "meas tran supply_1 integ i(vvdd) from=${t1}n to=${t2}n" \
-        "meas tran supply_2 integ i(vvdd) from=${t2}n to=${stop}n" \
-        "meas tran charge_true_1 integ i(v$true) from=${t1}n to=${t2}n" \
-        "meas tran charge_true_2 integ i(v$true) from=${t2}n to=${stop}n" \
-        "meas tran charge_complement_1 integ i(v$complement) from=${t1}n to=${t2}n" \
-        "meas tran charge_complement_2 integ i(v$complement) from=${t2}n to=${stop}n"
-    lappend control "echo \"window_1 = [expr {($t2 - $t1) * 1e-9}]\"" \
-        "echo \"window_2 = [expr {($stop - $t2) * 1e-9}]\"" "quit"
+
+    # charges and supply energy from the flat part before each edge, never
+    # from the breakpoint itself
+    set b1 [expr {$t1 - $lead}]
+    set b2 [expr {$t2 - $lead}]
+    foreach {figure current} [list supply vvdd charge_true v$true charge_complement v$complement] {
+        lappend control \
+            "meas tran ${figure}_1 integ i($current) from=${b1}n to=${b2}n" \
+            "meas tran ${figure}_2 integ i($current) from=${b2}n to=${stop}n"
+    }
+    lappend control "echo \"window_1 = [expr {($b2 - $b1) * 1e-9}]\"" \
+        "echo \"window_2 = [expr {($stop - $b2) * 1e-9}]\"" "quit"
     lappend lines ".control" {*}$control ".endc" ".end"
     return "[join $lines \n]\n"
 }
@@ -502,7 +561,16 @@ proc mcml::characterise::cell {cell corners swing fixture folder jobs} {
         error "characterise: $name has no arc"
     }
     set states [states $pairs]
-    set base [dict create cell $name ports [dict get $cell ports] netlist $netlist \
+    set bias {}
+    if {[dict exists $cell bias]} {
+        set bias [dict get $cell bias]
+    }
+    foreach port $bias {
+        if {$port ni [dict get $cell ports]} {
+            error "characterise: bias port $port is not a port of $name"
+        }
+    }
+    set base [dict create cell $name ports [dict get $cell ports] netlist $netlist bias $bias \
         fixture $fixture swing $swing pairs $pairs outputs $outputs states $states]
 
     # static states and calibration
@@ -530,9 +598,17 @@ proc mcml::characterise::cell {cell corners swing fixture folder jobs} {
             foreach output $outputs {
                 lappend names level_${index}_[string tolower $output]
             }
+            foreach port $bias {
+                lappend names bias_${index}_[string tolower $port]
+            }
             incr index
         }
         set static [figures [dict get $first $corner_name/static] $names $corner_name/static]
+        foreach name $names {
+            if {[string match bias_* $name] && [dict get $static $name] <= 0} {
+                error "characterise: $corner_name/static: $name is [dict get $static $name] F, not positive"
+            }
+        }
         dict set results $corner_name static $static
         foreach arc $arcs {
             set times {}

@@ -185,6 +185,19 @@ proc mcml::liberty::write {corner cells results source} {
             }
         }
 
+        # bias pins: an input with its capacitance, averaged over the states, and no arc
+        if {[dict exists $cell bias]} {
+            foreach port [dict get $cell bias] {
+                set total 0.0
+                for {set index 0} {$index < [llength $states]} {incr index} {
+                    set total [expr {$total + [dict get $static bias_${index}_[string tolower $port]]}]
+                }
+                lappend lines "    pin ($port) \{" "      direction : input;" \
+                    "      related_power_pin : VDD;" "      related_ground_pin : VSS;" \
+                    "      capacitance : [number [expr {$total / [llength $states] * 1e12}]];" "    \}"
+            }
+        }
+
         # output pins
         set loads [dict keys [lindex [dict values [dict get [lindex $arcs 0] points]] 0]]
         foreach output [dict get $cell outputs] {

@@ -12,9 +12,16 @@ def test_faults_are_listed():
     assert {fault["name"] for fault in FAULTS} >= {"tail_no_contact", "vn_to_vss"}
 
 
-@pytest.mark.parametrize("fault", FAULTS, ids=[fault["name"] for fault in FAULTS])
-def test_fault_patch_says_what_it_is_and_applies(fault):
-    patch = ROOT / fault["patch"]
+# the configuration's faults and the ones that tests apply themselves
+PATCHES = sorted({ROOT / fault["patch"] for fault in FAULTS} | set((ROOT / "tests" / "faults").glob("*.patch")))
+
+
+def test_every_configured_patch_exists():
+    assert all(path.exists() for path in PATCHES)
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=[path.stem for path in PATCHES])
+def test_fault_patch_says_what_it_is_and_applies(patch):
     assert patch.read_text().startswith("Deliberate test bug:")
 
     code, stdout, stderr = run(["patch", "-p1", "--dry-run", "--force", "-i", patch], cwd=ROOT)

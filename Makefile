@@ -13,7 +13,7 @@ BUILT_CDL := $(CELLS:%=build/cdl/%.cdl)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 CONFIG := signoff/sg13g2_mcml.toml signoff/sg13g2_mcml.limits.toml
 
-.PHONY: all views block signoff test clean commit-views
+.PHONY: all views block signoff test accuracy clean commit-views
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -28,6 +28,10 @@ signoff: views block
 
 test:
 	python3 -m pytest -q tests
+
+# every grid point of the rebuilt Liberty against single edges at a fine step
+accuracy: views
+	python3 scripts/liberty_check.py signoff/sg13g2_mcml.toml build/accuracy --points all --lib-dir build/lib
 
 # Magic draws the cell and writes its GDS and LEF; KLayout adds EXTBlock.
 build/magic/%.done: cells/%.tcl sizes/%.tcl sizes/library.tcl $(PACKAGE) scripts/build_cell.tcl
@@ -68,15 +72,20 @@ build/characterise.done: $(EXTRACTED) $(BUILT_LEF) $(CELLS:%=cells/%.tcl) sizes/
 # LEF, then the cells' GDS placed by the routed database.
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK_LEFS := lef/mcml_site.lef $(CELLS:%=lef/%.lef)
+BLOCK_LIBS := lib/sg13g2_mcml_typ_1p20V_25C.lib
 
 build/block/mcml_block.v: block/netlist.tcl $(CONFIG) $(PACKAGE)
 	mkdir -p build/block
 	tclsh block/netlist.tcl signoff/sg13g2_mcml.toml $@
 
-build/block/mcml_block.odb: build/block/mcml_block.v block/pnr.tcl $(BLOCK_LEFS)
-	BLOCK_NETLIST=$< BLOCK_LEFS="$(BLOCK_LEFS)" BLOCK_OUT=build/block \
+# OpenROAD only warns when a cell's LEF and Liberty pins differ, so the
+# build stops on those warnings.
+build/block/mcml_block.odb: build/block/mcml_block.v block/pnr.tcl $(BLOCK_LEFS) $(BLOCK_LIBS)
+	BLOCK_NETLIST=$< BLOCK_LEFS="$(BLOCK_LEFS)" BLOCK_LIBS="$(BLOCK_LIBS)" BLOCK_OUT=build/block \
 	    openroad -exit -no_init block/pnr.tcl > build/block/pnr.log 2>&1 \
 	    || { tail -20 build/block/pnr.log; exit 1; }
+	@if grep -E 'ORD-200[12]' build/block/pnr.log; then \
+	    echo "block: the LEF and Liberty of a cell do not have the same pins"; rm -f $@; exit 1; fi
 	grep '^pnr:' build/block/pnr.log
 
 build/block/mcml_block.gds: build/block/mcml_block.odb block/gds.py $(GDS)

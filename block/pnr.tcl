@@ -1,8 +1,8 @@
 # Place and route the block in rows of mcml_site
 #
-#   BLOCK_NETLIST=... BLOCK_LEFS="..." BLOCK_OUT=build/block openroad -exit -no_init block/pnr.tcl
+#   BLOCK_NETLIST=... BLOCK_LEFS="..." BLOCK_LIBS="..." BLOCK_OUT=build/block openroad -exit -no_init block/pnr.tcl
 
-foreach name {BLOCK_NETLIST BLOCK_LEFS BLOCK_OUT PDK_ROOT} {
+foreach name {BLOCK_NETLIST BLOCK_LEFS BLOCK_LIBS BLOCK_OUT PDK_ROOT} {
     if {![info exists ::env($name)]} {
         puts stderr "pnr: $name is not set"
         exit 1
@@ -36,6 +36,9 @@ set_thread_count $threads
 read_lef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_tech.lef]
 foreach lef $::env(BLOCK_LEFS) {
     read_lef $lef
+}
+foreach lib $::env(BLOCK_LIBS) {
+    read_liberty $lib
 }
 read_verilog $::env(BLOCK_NETLIST)
 link_design mcml_block

@@ -1,5 +1,6 @@
 import json
 import re
+import shutil
 
 import pytest
 
@@ -146,10 +147,31 @@ def test_place_and_route_fails_on_a_missing_lef(tmp_path):
     env_script = tmp_path / "run.sh"
     env_script.write_text(
         f"BLOCK_NETLIST={netlist} BLOCK_LEFS='{ROOT / 'lef' / 'mcml_site.lef'} {tmp_path / 'missing.lef'}' "
+        f"BLOCK_LIBS={ROOT / 'lib' / 'sg13g2_mcml_typ_1p20V_25C.lib'} "
         f"BLOCK_OUT={tmp_path / 'out'} openroad -exit -no_init {ROOT / 'block' / 'pnr.tcl'}\n")
     code, stdout, stderr = run(["bash", env_script], timeout=120)
     assert code != 0
+    assert "missing.lef" in stdout + stderr
     assert not (tmp_path / "out" / "mcml_block.odb").exists()
+
+
+def test_make_block_stops_when_liberty_and_lef_pins_differ(tmp_path):
+    # the committed Liberty less its VN pin, which the LEF has
+    text = (ROOT / "lib" / "sg13g2_mcml_typ_1p20V_25C.lib").read_text()
+    text, count = re.subn(r"\n    pin \(VN\) \{.*?\n    \}", "", text, flags=re.S)
+    assert count == 1
+    (tmp_path / "no_vn.lib").write_text(text)
+    for folder in ("block", "lef"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    shutil.copy(ROOT / "Makefile", tmp_path)
+    (tmp_path / "build" / "block").mkdir(parents=True)
+    assert generate(ROOT / "signoff" / "sg13g2_mcml.toml", tmp_path / "build" / "block" / "mcml_block.v")[0] == 0
+
+    code, stdout, stderr = run(["make", "-o", "build/block/mcml_block.v", "build/block/mcml_block.odb",
+                                "BLOCK_LIBS=no_vn.lib"], timeout=300, cwd=tmp_path)
+    assert code != 0
+    assert "ORD-2002" in stdout and "do not have the same pins" in stdout
+    assert not (tmp_path / "build" / "block" / "mcml_block.odb").exists()
 
 
 def test_the_gds_writer_fails_on_a_missing_cell_gds(tmp_path):

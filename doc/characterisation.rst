@@ -4,14 +4,14 @@ Characterisation
 The Liberty and Verilog views of every drawn cell come from our own ngspice runs on ``build/extracted/CELL.spice``, the netlist that ``signoff extract`` writes and that signoff itself simulates.
 ``make views`` extracts each cell and then runs ``tclsh scripts/characterise.tcl . signoff/sg13g2_mcml.toml build``, which writes ``build/lib/sg13g2_mcml_CORNER.lib`` for each corner of the locked specification and ``build/verilog/CELL.v``.
 ``make commit-views`` copies them to ``lib/`` and ``verilog/``, and the sign-off's ``rebuilt`` check compares the committed copies with a fresh build.
-The figures in this document were measured on mcml_buf_1 before the stack study (commit 9c5e144), with a 0.35 V swing, 50 µA and the old follower. The redrawn buffer's figures are in ``doc/stack.rst`` and in the committed Liberty files, and the same commands now give those.
+Since signoff times every arc on one wire and our tables are timed at the differential crossing, signoff cannot check the delays, so a second program of our own checks them against single edges at a fine time step (see Accuracy below).
 
 How a cell is measured
 ----------------------
 
-Each input pair is driven by complementary straight ramps between VDD − ΔV and VDD, with ΔV the library swing of ``sizes/library.tcl`` (0.35 V).
+Each input pair is driven by complementary straight ramps between VDD − ΔV and VDD, with ΔV the library swing of ``sizes/library.tcl`` (0.30 V).
 The table index is the 20% to 80% time of one input wire, so a ramp lasts slew/0.6.
-Both wires of the output pair carry the table's load, and VN comes from the same stand-in fixture as in the sign-off configuration, on a supply of its own.
+Both wires of the output pair carry the table's load, and VN comes from the stand-in fixture of the sign-off configuration, on a supply of its own.
 
 Delay runs from the crossing of the input pair to the crossing of the output pair, since that is where the next MCML stage switches.
 Transition is the 20% to 80% time of one output wire, as a share of that wire's own settled swing.
@@ -29,28 +29,137 @@ One run per grid point carries both edges: the input pair rises at t1 and falls 
      - 20% to 80% of the output wire's own swing on that edge
    * - pin capacitance
      - charge delivered by the input wire's source over the edge, over ΔV, at 20 ps and 5 fF
+   * - VN capacitance
+     - AC current at 1 MHz through a 0 V probe source between the fixture and the cell's VN, over the probe's voltage, averaged over the input states; the fixture's own capacitance stays out
    * - ``leakage_power``
      - VDD times the static supply current of the cell in each input state, series device and follower included (the fixture is fed apart)
    * - ``internal_power``
      - energy from VDD over the edge's window, less the static power over the same window, less C·VDD² for the two loaded wires
+
+Charges and supply energy are integrated from half a ramp before each edge, in the flat part of the input, and never from the ramp's first breakpoint (see the pin-capacitance move below).
 
 MCML draws the same current in every state, so the supplies give almost no energy per edge beyond the static power.
 A power tool adds C·VDD²/2 for each output wire and edge from the net capacitance, which MCML never draws.
 The internal energy is therefore negative by that amount (about −36 fJ per edge at 25 fF and 1.2 V), so that the tool's total comes out at the static power.
 It sits on the true output wire only, related to the true input wire, because every edge moves both wires of both pairs and the tool would otherwise count it four times.
 
+VN is an input pin of every cell in the Liberty, with its capacitance and no arc, because the LEF has it as a pin.
+OpenROAD warns (ORD-2001 or ORD-2002) when a cell's LEF and Liberty pins differ, and ``make block`` stops on those warnings.
+
+Grids, windows and time step
+----------------------------
+
 Grids are 5 × 5: input slews of 20, 50, 100, 200 and 300 ps and loads of 5, 10, 25, 50 and 100 fF.
 Before the grid runs, two calibration runs per corner put one edge at the largest slew into the smallest and the largest load, in a 20 ns window, and measure the time the output pair takes to settle within 0.5% of ΔV.
-Each grid run then leaves 1.5 times that settling time, taken linearly in the load, between its edges and after the second one, with a largest step of 50 ps (a short ramp sets its own small steps).
+Each grid run then leaves 1.5 times that settling time, taken linearly in the load, between its edges and after the second one.
 Every grid run checks that both output wires sit within 0.5% of ΔV of their static levels before each edge and at its end, and the build fails on the first run that does not.
 A run that ngspice cannot finish, or that prints a figure that is missing or not a number, also fails the build.
 
+The largest time step is bounded by the output edge: it is 1/200 of the time the run leaves for the edge, and at most 50 ps.
+At the first grid point, where the pin capacitances are taken, it is also at most 1/40 of the input ramp, because the pin's charge flows during the ramp.
+The runs use ngspice's trapezoidal integration.
+With Gear integration at the same step, the delay at 20 ps and 5 fF came out 0.8% long (189.8 ps against 188.3 ps at a 9.9 ps step), while the trapezoidal rule gave 0.25%.
+Before this bound the step was at most 50 ps or 1/100 of the window, which put the light-load delays up to 4.6% high (the figures under Accuracy).
+
 The runs go in parallel, one ngspice process with one thread each, in its own folder under ``build/characterise/``, as many at once as ``nproc`` gives (``MCML_JOBS=N`` sets fewer).
 Every run folder gets the kit's .spiceinit with ``set num_threads=1`` in front, because the kit's own leaves ngspice at two OpenMP threads whose spinning stalls every run once the cores are full.
-The last line gives the count and the time, for example ``characterise: 1 cells at 4 corners, 112 ngspice runs, 49 ngspice seconds, 8 s on 8 jobs`` (``tclsh scripts/characterise.tcl . signoff/sg13g2_mcml.toml OUT`` on this machine; 25 s on 2 jobs).
+For mcml_buf_1 at four corners, ``MCML_JOBS=N tclsh scripts/characterise.tcl . signoff/sg13g2_mcml.toml OUT`` on this machine gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - step bound
+     - ngspice runs
+     - ngspice seconds
+     - wall time, 8 jobs
+     - wall time, 2 jobs
+   * - before: 50 ps or 1/100 of the window, Gear
+     - 112
+     - 69 to 71
+     - 10 s
+     - 36 s
+   * - now: 1/200 of the edge, trapezoidal
+     - 112
+     - 92 to 102
+     - 15 s
+     - 47 s
+
+That is about 25 ngspice seconds per cell and corner, so 16 cells stay well inside the budget of 20 core-minutes per corner.
 
 The Verilog model gives x on both output wires while any input pair has two equal wires, and the function otherwise.
 Its specify block takes the delays of the typical corner at 100 ps and 25 fF.
+
+Accuracy
+--------
+
+``scripts/liberty_check.py`` checks the written Liberty files against single edges that it simulates and measures itself, with its own deck and numpy.
+It reads each arc's ``timing_sense`` and table from the Liberty, works out which input edge and side state give that output edge, and starts the run from the settled operating point.
+After the edge it checks the sign of the output pair: a table that says Y rises must leave v(Y) above v(Y_N).
+A crossing happens at the same instant whatever the wires are called, so without this sign a characteriser that swapped Y and Y_N would pass on a symmetric cell (finding G4).
+Each run starts at 1/100 of the edge (delay plus transition from the table) and halves the step until halving moves no delay, and at the capacitance point no input charge, by more than 0.1%, at most four times.
+Delays and transitions must agree within 1% and pin capacitances within 2%.
+
+By default it runs three points at every corner, the light load at a middle slew (100 ps, 5 fF), the shortest slew at the light load (20 ps, 5 fF), which is also the capacitance point, and the heaviest point (300 ps, 100 fF), with both edges of every arc.
+``tests/test_liberty_check.py`` runs that on the committed Liberty files and the freshly extracted cell (208 figures from 24 runs, about 10 s on 8 cores).
+``make accuracy`` runs it at every grid point (``--points all``, 1616 figures from 200 runs, 77 s on 6 jobs).
+The whole grid on the Liberty files before and after the step bound:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - corner
+     - delay before
+     - delay now
+     - transition before
+     - transition now
+     - pin capacitance before
+     - pin capacitance now
+   * - typ_1p20V_25C
+     - +4.63%
+     - +0.21%
+     - +4.36%
+     - +0.14%
+     - −11.38%
+     - −0.02%
+   * - slow_1p08V_125C
+     - +3.90%
+     - +0.22%
+     - +3.13%
+     - +0.16%
+     - −5.40%
+     - −0.03%
+   * - slow_1p08V_m40C
+     - +3.87%
+     - +0.21%
+     - +4.59%
+     - +0.14%
+     - −10.56%
+     - −0.05%
+   * - fast_1p32V_m40C
+     - +4.30%
+     - +0.22%
+     - +7.11%
+     - +0.15%
+     - −11.90%
+     - −0.03%
+
+Each figure is the largest difference at that corner, table less run over run.
+Before, 510 of 1616 figures lay outside their limit, all at light loads; now none does.
+The worst delay before was at 100 or 200 ps and 5 fF, where a 50 ps step covers a fifth of the output edge.
+
+The pin-capacitance move of the routed-block change (A's fall capacitance at slow_1p08V_125C went from 21.8 to 23.6 fF, and at typical the other way, though neither A's net nor its devices changed) was our measurement's.
+Both builds extract net A at 2.335 fF and give the same charge at a 0.25 ps step (24.33 fF at slow_1p08V_125C, 24.04 fF at typical).
+The charge was integrated from the breakpoint at the start of the input ramp, and whether ngspice's ``meas ... integ`` kept the ramp's first step there depended on the last bit of that time.
+The layout change moved the coupling of Y to Y_N by a few attofarads, which moved the calibrated window and the step by about 1.5 ps and flipped that rounding.
+The first step carries about 160 µA at slow_1p08V_125C, so losing it costs 0.55 fC (1.8 fF), and a 47 ps step over a 33 ps ramp lost another 3%.
+The integrals now start in the flat part before each edge and the ramp bounds the step at the capacitance point, so rise and fall capacitance of A agree (24.04 fF at typical) and both lie within 0.05% of the fine runs.
+
+The sign check is tested with a deliberate bug, ``tests/faults/liberty_output_swap.patch``, which makes ``mcml::liberty::rising_edge`` take the complement output for the true one.
+The characteriser of a patched copy then files every delay under the other edge and writes the opposite ``timing_sense``, and ``liberty_check.py`` fails it because Y falls where the table says it rises; the same flow on an unpatched copy passes (``test_swapped_outputs_fail_the_check``).
+A swap in the characteriser's own probes does not get that far, because it times each output crossing in the direction that the cell's function gives.
+With Y and Y_N exchanged in the transient deck (``tests/faults/characterise_probe_swap.patch``) it finds the other edge's crossing and stops on a delay that is not positive (``test_swapped_probes_stop_the_characteriser``).
 
 mcml_buf_1
 ----------
@@ -68,45 +177,50 @@ Delays and transitions are at 100 ps and 25 fF, A rising for the rise columns.
      - slow_1p08V_m40C
      - fast_1p32V_m40C
    * - delay A to Y, rise / fall (ps)
-     - 160.7 / 158.9
-     - 182.1 / 180.2
-     - 172.7 / 170.4
-     - 143.7 / 141.8
+     - 309.5 / 305.3
+     - 345.5 / 341.2
+     - 345.2 / 339.0
+     - 276.7 / 272.9
    * - transition of Y, rise / fall (ps)
-     - 326.0 / 293.3
-     - 356.0 / 335.4
-     - 355.7 / 306.5
-     - 298.4 / 258.5
+     - 599.3 / 601.2
+     - 663.3 / 678.7
+     - 653.5 / 649.9
+     - 541.0 / 534.1
    * - delay at 20 ps and 5 fF, rise (ps)
-     - 84.5
-     - 92.4
-     - 95.0
-     - 77.3
+     - 188.3
+     - 202.8
+     - 216.7
+     - 172.8
    * - delay at 300 ps and 100 fF, rise (ps)
-     - 496.9
-     - 553.7
-     - 528.9
-     - 448.0
+     - 850.9
+     - 951.0
+     - 916.7
+     - 763.7
    * - capacitance of A / A_N (fF)
-     - 16.4 / 15.8
-     - 16.2 / 15.6
-     - 15.4 / 14.8
-     - 16.8 / 16.1
+     - 24.04 / 23.97
+     - 24.33 / 24.27
+     - 22.47 / 22.37
+     - 24.46 / 24.38
+   * - capacitance of VN (fF)
+     - 109.8
+     - 107.1
+     - 110.6
+     - 114.8
    * - leakage (µW)
-     - 61.4
-     - 53.2
-     - 44.9
-     - 72.2
-   * - internal energy per edge at 25 fF (fJ)
-     - −36.0
-     - −29.2
-     - −29.2
-     - −43.6
+     - 39.8
+     - 34.9
+     - 28.4
+     - 46.9
+   * - internal energy per edge at 25 fF, rise / fall (fJ)
+     - −35.7 / −36.3
+     - −28.9 / −29.4
+     - −29.0 / −29.4
+     - −43.3 / −43.9
 
-The leakage is the static power of the cell, so it follows the stand-in fixture's tail current (39.9 to 52.3 µA over the corners, finding D2 of ``doc/design_review.rst``) until mcml_bias replaces it.
+The leakage is the static power of the cell, so it follows the stand-in fixture's tail current (21.0 to 32.3 µA over the corners and temperatures, ``headroom_buf``) until mcml_bias replaces it.
 
-The sign-off's own checks of these views (``signoff run signoff/sg13g2_mcml.toml``) pass ``logic`` at every corner, ``liberty``, and in ``arcs`` the pin capacitance, the two leakage states, the energy and every transition and most delays.
-The delays that ``arcs`` fails are listed on ``signoff/pending`` with a reason that begins with ``tool:``, for the reason below.
+The sign-off's own checks of these views (``signoff run signoff/sg13g2_mcml.toml``) pass ``logic`` at every corner and ``liberty``, and in ``arcs`` the pin capacitances, the leakage states, the energies and every slew.
+Of its 80 delay items, 28 miss the 5% or 2 ps that ``arcs`` allows, for the reason below, and stand on ``signoff/pending`` with a reason that begins with ``tool:``.
 
 Single wire against the crossing
 --------------------------------
@@ -114,10 +228,10 @@ Single wire against the crossing
 Signoff times each arc on one wire, from the 50% point of the input wire to the 50% point of the output wire.
 Our tables are timed at the crossings, which is what the next stage sees.
 The plan expected the two to agree within a picosecond or two, because both output edges are the same RC exponential.
-They do not, because the pair's common source dips as the inputs cross (86 mV on the schematic at the typical corner and 25 fF) and recovers from the outputs, so both outputs sit a few millivolts low while they cross.
+They do not, because the pair's common source dips as the inputs cross and recovers from the outputs, so both outputs sit a few millivolts low while they cross.
 The rising wire then passes its 50% point late and the falling wire early.
 
-``benches/crossing_skew.sp`` prints the single-wire delay less the crossing delay for every arc, at 100 ps and three loads (``signoff sim signoff/sg13g2_mcml.toml crossing_skew --corner CORNER``).
+``benches/crossing_skew.sp`` prints the single-wire delay less the crossing delay for every arc, at 100 ps and three loads (``signoff sim signoff/sg13g2_mcml.toml crossing_skew --corner CORNER``; the same values come out of the whole sign-off).
 The A and A_N arcs of one output edge are equal, so each cell stands for two arcs.
 
 .. list-table::
@@ -130,32 +244,31 @@ The A and A_N arcs of one output edge are equal, so each cell stands for two arc
      - slow_1p08V_m40C
      - fast_1p32V_m40C
    * - 5 fF, Y rise / Y fall / Y_N rise / Y_N fall (ps)
-     - 2.7 / −1.4 / 3.5 / −1.1
-     - 4.6 / −2.6 / 5.3 / −2.3
-     - 1.3 / −0.9 / 2.2 / −0.6
-     - −0.4 / −0.2 / 0.5 / 0.2
+     - 24.4 / −14.2 / 17.7 / −18.5
+     - 26.8 / −17.0 / 19.4 / −22.2
+     - 26.6 / −15.9 / 19.7 / −20.4
+     - 23.1 / −12.3 / 17.0 / −15.8
    * - 25 fF
-     - 11.2 / −12.1 / 12.8 / −10.6
-     - 12.1 / −13.3 / 13.6 / −11.7
-     - 10.4 / −11.3 / 12.3 / −9.6
-     - 11.0 / −11.3 / 12.5 / −10.0
+     - 21.7 / −17.8 / 16.3 / −23.0
+     - 25.4 / −21.3 / 19.2 / −27.2
+     - 21.6 / −17.5 / 16.2 / −22.5
+     - 20.4 / −16.8 / 15.5 / −21.3
    * - 100 fF
-     - 6.4 / −8.0 / 7.8 / −6.6
-     - 8.2 / −9.8 / 9.5 / −8.4
-     - 7.3 / −8.9 / 8.8 / −7.4
-     - 6.0 / −7.5 / 7.3 / −6.2
+     - 13.2 / −8.7 / 8.4 / −14.9
+     - 16.7 / −12.6 / 12.1 / −20.4
+     - 11.5 / −7.5 / 7.2 / −14.2
+     - 11.9 / −7.6 / 7.3 / −12.7
 
-The arcs check allows 5% or 2 ps, whichever is larger, so it passes where the delay is long and fails at light loads and short slews, where 5% is 4 ps or less (for example the falling wire 6 to 9 ps early at 50 ps and 5 fF).
+In the whole sign-off, signoff's single-wire rises lie 0.9 to 12.3% (5.0 to 37.1 ps) above the tables, and its falls from 11.7% (20.4 ps) below to 4.1% above.
+The skew above accounts for them: at 100 ps and 5 fF, typical, the table's fall of A to Y is 152.2 ps, the bench's skew is −14.2 ps, and signoff reads 139.7 ps.
+The arcs check allows 5% or 2 ps, whichever is larger, so it passes where the delay is long and fails at light loads and short slews.
 The stretch row ``crossing_skew`` (±2 ps) records the gap, and its miss stands on ``signoff/pending``.
-The tables at the crossing are checked by a second, independent run instead: ``test_one_grid_point_against_an_independent_run`` in ``tests/test_characterise.py`` characterises one grid point of the schematic and measures the same edge from a plain deck's waveform with numpy.
-The delay agrees within 1% (263.0 ps against 261.4 ps at 100 ps and 50 fF) and the transition within 2% (524.6 ps against 526.8 ps).
 
 Benches
 -------
 
-
 Each bench is a plain ngspice deck under ``benches/``, run by ``signoff run`` at every corner on the extracted netlist.
-The figures below are from ``signoff sim signoff/sg13g2_mcml.toml BENCH --corner CORNER``, and the same values appear in the whole sign-off run.
+The figures below are from the whole sign-off (``signoff run signoff/sg13g2_mcml.toml``, ``build/signoff/sg13g2_mcml/spec/``); ``signoff sim signoff/sg13g2_mcml.toml BENCH --corner CORNER`` gives the same values.
 
 .. list-table::
    :header-rows: 1
@@ -168,76 +281,70 @@ The figures below are from ``signoff sim signoff/sg13g2_mcml.toml BENCH --corner
      - fast_1p32V_m40C
      - status
    * - ``swing_buf.dv`` (swing_buf, ≥ 0.25 V)
-     - 0.336
-     - 0.357
-     - 0.298
+     - 0.302
      - 0.325
+     - 0.256
+     - 0.293
      - met
    * - ``swing_buf.vth_margin`` (swing_below_threshold, ≥ 0 V)
-     - 0.080
-     - 0.039
-     - 0.185
-     - 0.084
+     - 0.119
+     - 0.077
+     - 0.232
+     - 0.120
      - met
    * - ``noise_margin.nm0_ratio`` (nm0, ≥ 0.4)
-     - 0.414
-     - 0.339
-     - 0.471
-     - 0.463
+     - 0.451
+     - 0.380
+     - 0.500
+     - 0.505
      - missed at slow_1p08V_125C
    * - ``noise_margin.nm1_ratio`` (nm1, ≥ 0.4)
-     - 0.425
-     - 0.351
-     - 0.473
-     - 0.474
+     - 0.463
+     - 0.394
+     - 0.508
+     - 0.517
      - missed at slow_1p08V_125C
    * - ``gain.av`` (gain, stretch, ≥ 2.4)
-     - 2.41
-     - 2.06
-     - 2.74
-     - 2.67
+     - 2.76
+     - 2.34
+     - 3.16
+     - 3.12
      - missed at slow_1p08V_125C
    * - ``cmrr.ratio`` (cmrr, ≥ 20)
-     - 551
-     - 290
-     - 193
-     - 759
+     - 627
+     - 430
+     - 668
+     - 865
      - met
    * - ``headroom_buf.tail_mv`` (headroom_buf_tail, ≥ 50 mV)
-     - 180.1
-     - 50.2
-     - −28.2
-     - 326.1
+     - 235.4
+     - 106.0
+     - 34.1
+     - 383.7
      - missed at slow_1p08V_m40C
    * - ``headroom_buf.series_mv``
-     - 174.4
-     - 97.9
-     - 278.9
-     - 208.4
-     - reported
-   * - ``headroom_buf.follower_mv``
-     - 255.4
-     - 186.2
-     - 359.4
-     - 287.9
-     - reported
+     - 220.7
+     - 164.5
+     - 305.5
+     - 242.6
+     - met (own row, ≥ 50 mV)
    * - ``headroom_buf.sink_mv``
-     - 659.0
-     - 529.8
-     - 499.2
-     - 792.3
-     - reported
+     - 656.6
+     - 508.1
+     - 511.0
+     - 805.6
+     - met (own row, ≥ 50 mV)
    * - ``headroom_buf.pair_mv`` (ON pair device)
-     - 31.6
-     - −28.8
-     - 150.1
-     - 53.7
+     - 34.7
+     - −34.5
+     - 165.8
+     - 60.2
      - reported
    * - ``ring.period_ps`` (ring, stretch, ≤ 384 ps)
-     - 1242.7
-     - 1428.4
-     - 1323.2
-     - 1122.1
+     - 2658
+     - 3037
+     - 2817
+     - 2381
      - missed at every corner
    * - ``ring.inv_period_ps`` (sg13g2_inv_1 ring at fan-out 1)
      - 238.9
@@ -246,15 +353,15 @@ The figures below are from ``signoff sim signoff/sg13g2_mcml.toml BENCH --corner
      - 155.9
      - reported
    * - ``crossover.crossover_ghz`` (crossover, stretch, ≤ 4.5 GHz)
-     - 3.41
-     - 3.62
-     - 3.05
-     - 3.34
+     - 2.21
+     - 2.37
+     - 1.93
+     - 2.17
      - met
 
 Both input states give the same values to the digits shown, and so do both stored states of the noise-margin bench.
-The project's own rows run ``headroom_buf`` at −40, 25 and 125 °C at every corner: at ss, 1.08 V the tail keeps −28.2, 2.2 and 50.2 mV, so the 50 mV rows miss cold (finding D1), while the typical and fast corners keep 147 mV or more.
-With 30 mismatch samples at the typical corner, ``nm0_ratio`` ranges from 0.381 to 0.442 and 5 samples have one state under 0.4 (stretch row ``nm0_mismatch``).
+The project's own rows run ``headroom_buf`` at −40, 25 and 125 °C at every corner: at ss, 1.08 V the tail keeps 34.1, 61.0 and 106.0 mV, so the 50 mV rows miss cold (finding F1), while the typical and fast corners keep 208 mV or more.
+With 30 mismatch samples at the typical corner, ``nm0_ratio`` ranges from 0.426 to 0.475 (stretch row ``nm0_mismatch``, met).
 
 The NM bench and the study of the gain that 0.4·ΔV needs are described in ``doc/noise_margin.rst``.
 ``swing_buf``, ``headroom_buf`` and the noise-margin bench read device operating points from probe copies of the cell's devices, driven from the cell's own nodes, since signoff renumbers the devices of an extracted netlist.
@@ -273,14 +380,20 @@ Every figure that signoff does not simulate again is set beside a hand calculati
      - check
      - result
    * - Liberty delay and transition
-     - one grid point of the schematic against an independent deck measured with numpy (``tests/test_characterise.py``); a second test writes known values for each edge and checks which table each lands in, for a following and an inverting arc
-     - within 1% and 2%
+     - single edges from a settled state at a converged step, on the extracted cell, at three points of every corner with both edges of every arc, and the sign of the output pair after each edge (``tests/test_liberty_check.py``); a second test writes known values for each edge and checks which table each lands in, for a following and an inverting arc (``tests/test_characterise.py``)
+     - within 0.12% (delay) and 0.14% (transition); limits 1%
+   * - pin capacitance
+     - the same runs, charge of the input source integrated with numpy over the edge, over ΔV
+     - within 0.05%; limit 2%
+   * - VN capacitance
+     - charge of a 10 mV step of VN through the probe source, over the step (``tests/test_characterise.py``)
+     - 110.9 fF against 109.8 fF at typical; limit 2%
    * - ring period
      - 2·N·0.69·R·C with R = ΔV/I_S, C the drain, gate and Miller capacitance C_gd·(1 + A_v) at one output node from probe copies (``tests/test_speed_benches.py``, schematic at the typical corner)
-     - 1040 ps against 1398 ps, ratio 0.74 (band 0.67 to 1.5)
+     - 2108 ps against 2182 ps, ratio 0.97 (band 0.67 to 1.5)
    * - power crossover
      - I_S·V_DD/(C·V_DD²) with C the inverter's load and its own drain and Miller capacitance (``tests/test_speed_benches.py``)
-     - 3.42 GHz against 3.26 GHz, ratio 1.05
+     - 2.21 GHz against 2.11 GHz, ratio 1.05 (band 0.67 to 1.5)
    * - noise margin
      - the closed form of ``doc/noise_margin.rst`` on a square-law stand-in of known gain, and on the schematic at its measured gain (``tests/test_noise_margin.py``)
      - within 2% on the stand-in, 8 to 11% below the square law on the schematic

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed once before any design work (findings R1 to R10), and a second reading of the plan and the specification found four more cases (C1 to C4).
-The review of the first frame and cell found D1 to D3, a later reading E1 to E6, and the review of the stack study's choice F1 to F5.
+The review of the first frame and cell found D1 to D3, a later reading E1 to E6, the review of the stack study's choice F1 to F5, and the review of the plan's change after it G1 to G5.
 This table keeps each finding with the case that fails, how bad it is, what was done about it, and the test or run that covers it.
 A finding that nothing covers yet names its row on ``signoff/pending``.
 
@@ -47,7 +47,7 @@ Findings of the plan's review
      - AND2 puts two drains on Y and one on Y_N, so each wire's 50% point moves about 5 ps off the crossing and the arcs check fails.
      - wrong results
      - ``mcml::tree`` adds an off dummy to the lighter output; a crossing-skew bench compares both timings.
-     - the crossing-skew bench (``benches/crossing_skew.sp``, stretch row ``crossing_skew``, whole sign-off) shows that even the buffer, whose pair gives each output two drain strips of the same size, puts each wire's 50% point up to 13.6 ps off the crossing, because the pair's common source dips as the inputs cross (``doc/characterisation.rst``); the arcs it moves past the arcs check stand on ``signoff/pending`` as ``tool:`` rows. The tree mapper's dummies are not built: ``unbuilt:review:R4``
+     - the crossing-skew bench (``benches/crossing_skew.sp``, stretch row ``crossing_skew``, whole sign-off) shows that even the buffer, whose pair gives each output two drain strips of the same size, puts each wire's 50% point up to 27.2 ps off the crossing at slow_1p08V_125C, because the pair's common source dips as the inputs cross (``doc/characterisation.rst``); the arcs it moves past the arcs check stand on ``signoff/pending`` as ``tool:`` rows. The tree mapper's dummies are not built: ``unbuilt:review:R4``
    * - R5
      - The upper ON device sits near V_DSAT whatever the sizing, and the shift window of 0.15 to 0.45 V was wrong.
      - blocks the library
@@ -173,7 +173,7 @@ E2 and E4 belong to the stack study and E6 to the characteriser; E1, E3 and E5 b
      - Four corners double the characterisation. A fixed 5 ns window at a 1 ps step took 1.2 s of ngspice per grid point of the extracted buffer, so 16 cells need about 130 core-minutes, over an hour on 2 cores.
      - blocks CI on small machines
      - The characteriser sets each run's window from a settling time calibrated per corner and cell, runs on every core, and prints its time. Its budget is 20 core-minutes per corner for the whole library.
-     - ``MCML_JOBS=1 tclsh scripts/characterise.tcl . signoff/sg13g2_mcml.toml OUT`` takes 48 ngspice seconds for mcml_buf_1 at four corners (112 runs, 0.43 s each), about 12 core-seconds per corner and cell, and 25 s on 2 jobs. The kit's .spiceinit leaves ngspice at two OpenMP threads, which spin: on 8 jobs the same runs took 611 ngspice seconds until every run folder got ``set num_threads=1``, and now take 8 s (``doc/characterisation.rst``)
+     - ``tclsh scripts/characterise.tcl . signoff/sg13g2_mcml.toml OUT`` takes 92 to 102 ngspice seconds for mcml_buf_1 at four corners (112 runs), about 25 core-seconds per corner and cell, 15 s on 8 jobs and 47 s on 2, now that the step is bounded by the edge (69 to 71 ngspice seconds before). The kit's .spiceinit leaves ngspice at two OpenMP threads, which spin: on 8 jobs the runs took 611 ngspice seconds until every run folder got ``set num_threads=1`` (``doc/characterisation.rst``)
 
 Review of the stack study's choice
 ----------------------------------
@@ -216,3 +216,23 @@ It reported five findings.
      - Scale the buffer's shifter down, and state the frame's height against the estimate in the frame study.
      - open: ``unmet:review:F5``, ``unbuilt:study:frame``
 
+Review of the change after the stack study
+------------------------------------------
+
+The plan changed in five places after the stack study (the faster family's terms, the level-shift study, the sizing loop's variables, the tables' accuracy, a stand-in that holds the swing), and one fresh reviewer found G1 to G5.
+G4 belongs to the characteriser and enters here; G1, G2, G3 and G5 belong to the level-shift study and enter with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G4
+     - A characteriser that swapped Y and Y_N would file every delay under the other edge. In a symmetric cell rise and fall agree within a few percent, so a check of delay values passes, and signoff's arcs check, which would see it, stands pending with ``tool:`` rows.
+     - wrong results
+     - The second run takes each arc's sense and table from the written Liberty and checks the sign of the output pair after its edge.
+     - ``scripts/liberty_check.py`` does so at three points of every corner on the committed Liberty (``test_tables_agree_with_single_edges``); a copy characterised with ``tests/faults/liberty_output_swap.patch`` fails it on the sign and an unpatched copy passes (``test_swapped_outputs_fail_the_check``), and a swap in the deck's own probes stops the characteriser on a negative delay (``test_swapped_probes_stop_the_characteriser``)

@@ -20,23 +20,19 @@ proc row_members {block} {
     return $members
 }
 
-# No filler is drawn yet, and a gap of one or two sites between cells
-# breaks Act.b or NW.b between the two frames. Such gaps are closed by
-# sliding the rest of the row left, so gaps of three sites or more remain.
-proc close_small_gaps {block site_width} {
+# No filler is drawn yet. A gap of one or two sites between cells breaks
+# Act.b or NW.b between the two frames, and a wider gap ends the ring strip
+# on a rail line that two rows share, where a cell edge of the other row one
+# or two sites away breaks the same rules. Every gap is therefore closed by
+# sliding the rest of the row left.
+proc close_gaps {block site_width} {
     set moved 0
     dict for {y members} [row_members $block] {
-        set shift 0
         set previous_end ""
         foreach member $members {
             lassign $member x inst
-            set x [expr {$x - $shift}]
-            if {$previous_end ne ""} {
-                set gap [expr {($x - $previous_end) / $site_width}]
-                if {$gap == 1 || $gap == 2} {
-                    incr shift [expr {$gap * $site_width}]
-                    incr x [expr {-$gap * $site_width}]
-                }
+            if {$previous_end ne "" && $x > $previous_end} {
+                set x $previous_end
             }
             if {$x != [lindex [$inst getLocation] 0]} {
                 $inst setLocation $x $y

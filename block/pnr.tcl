@@ -129,15 +129,18 @@ set_io_pin_constraint -pin_names {A A_N} -region left:*
 set_io_pin_constraint -pin_names {Y Y_N} -region right:*
 place_pins -hor_layers Metal3 -ver_layers Metal2
 
-# placement, left free to choose any site
-global_placement -density $utilisation -skip_io
+# placement, left free to choose any site. With its own bins (2 x 2 for
+# twelve cells) global placement stops at iteration 0 with every cell at
+# the core's centre, and detailed placement then failed now and then
+# (DPL-0036), so finer bins spread the cells first.
+global_placement -density $utilisation -skip_io -bin_grid_count 8
 detailed_placement
 
-if {[catch {close_small_gaps $block [dbu $site_width]} moved]} {
+if {[catch {close_gaps $block [dbu $site_width]} moved]} {
     puts stderr "pnr: $moved"
     exit 1
 }
-puts "pnr: $moved cells slid left to close gaps of one or two sites"
+puts "pnr: $moved cells slid left to close the gaps between cells"
 check_placement -verbose
 
 set offset [offset_cells $block]

@@ -22,7 +22,8 @@ The block is where the library is tried the way a user will use it: cells placed
      - ``block/gds.py``, in KLayout
      - ``mcml_block.gds``: the routed DEF, with each cell's GDS in place of its LEF abstract
 
-OpenROAD reads the kit's technology LEF and the committed ``lef/mcml_site.lef`` and cell LEF, so the block tries the views that users get.
+OpenROAD reads the kit's technology LEF, the committed ``lef/mcml_site.lef`` and cell LEF, and the committed Liberty of the typical corner, so the block tries the views that users get.
+OpenROAD only warns when a cell's LEF and Liberty pins differ (ORD-2001, ORD-2002), so ``make block`` searches the log for those warnings and stops on them.
 
 Netlist
 -------
@@ -61,10 +62,14 @@ Its width is the cells' total width over three rows at 80% utilisation, and a ma
 The rows are made with ``odb::dbRow_create`` because ``initialize_floorplan`` snaps the core to whole row heights and overfills it.
 
 Global and detailed placement choose every cell's site.
-No filler is drawn yet, and a gap of one or two sites between two cells breaks the kit's rules between their frames: one site leaves 0.18 µm between the ring diffusions (Act.b, 0.21) and two sites leave 0.18 µm between the NWells (NW.b, 0.62).
-After detailed placement, ``close_small_gaps`` therefore slides the rest of such a row left until the gap is gone.
-Gaps of three sites or more stay, and the special wires below join the rails and VN across them.
-In the block of 12 buffers no gap needed closing.
+Global placement runs on an 8 × 8 bin grid.
+With its own choice of 2 × 2 bins for twelve cells it stopped at iteration 0 with every cell at the core's centre, and detailed placement then failed to legalise one cell in 2 of 19 runs (DPL-0036).
+
+No filler is drawn yet, so no gap may stay between two cells of a row.
+A gap of one or two sites breaks the kit's rules between the two frames: one site leaves 0.18 µm between the ring diffusions (Act.b, 0.21) and two sites leave 0.18 µm between the NWells (NW.b, 0.62).
+A wider gap ends the ring strip on a rail line that two rows share, and a cell of the other row whose edge lies one or two sites from that end breaks the same rules between rows; the first spread placement did exactly that (Act.b at x = 21.36 µm on the line between rows 0 and 1).
+After detailed placement, ``close_gaps`` therefore slides the rest of each row left until its cells touch.
+The rows keep their own first sites, so their cells still sit offset from each other.
 
 ``offset_cells`` counts the cells whose left edge meets no left edge of the cells under them.
 The run fails when there are none, because then every row lines up cell for cell and the ring lines that two rows share are never tried with cells that start at different sites (doc/frame.rst).
@@ -88,7 +93,7 @@ The global router gives up after 50 congestion iterations and the detailed route
 Figures
 -------
 
-From ``make block`` on the commit that added the block (``build/block/pnr.log``):
+From ``make block`` (``build/block/pnr.log``), with the placement above:
 
 .. list-table::
    :header-rows: 1
@@ -106,19 +111,20 @@ From ``make block`` on the commit that added the block (``build/block/pnr.log``)
    * - utilisation
      - 80.0%
    * - cells offset from the row below
+     - 8
+   * - cells slid left to close gaps
      - 9
-   * - gaps closed
-     - 0
    * - signal wire length
-     - 941.1 µm
+     - 489.6 µm
    * - routing violations after detailed routing
      - 0
 
 The utilisation is the cells' area over the core's, 12 · 248.37 µm² against 3725.6 µm², and global placement reports the same 80.0%.
-The wire length is the sum of ``report_wire_length`` over the 26 signal nets; the detailed router's own total for the same run is 950 µm.
+The wire length is the sum of ``report_wire_length`` over the 26 signal nets; the detailed router's own total for the same run is 482 µm.
+The first placement of the block, with every cell started at the core's centre, gave 941.1 µm.
 
-``signoff run`` on the same commit passed ``routed``: the kit's DRC found no violation in the block, and LVS matched its 216 devices.
-The planted fault ``ring_contacts_per_cell`` gives the shared ring lines Magic's own contact array again, and the block's DRC then finds 531 errors on those lines (CntB.a1, CntB.b, CntB.b2 and Cnt.b), while the lone cell and the abutment array stay clean.
+``signoff run`` passes ``routed`` on this block: the kit's DRC finds no violation, and LVS matches its 216 devices.
+The planted fault ``ring_contacts_per_cell`` gives the shared ring lines Magic's own contact array again, and the block's DRC then finds 610 errors on those lines (CntB.a1, CntB.b, CntB.b2 and Cnt.b), while the lone cell and the abutment array stay clean.
 
 Workarounds in the OpenROAD script
 ----------------------------------
@@ -138,9 +144,15 @@ Workarounds in the OpenROAD script
    * - supplies and VN
      - special wires and vias written with ``odb``, VN marked special
      - an ordinary VN is routed as a signal; rows with gaps need the rails and VN joined over the gaps
+   * - global placement
+     - ``-bin_grid_count 8``
+     - with its own 2 × 2 bins it leaves every cell at the centre and detailed placement fails now and then (DPL-0036)
    * - gaps
-     - gaps of one or two sites closed after detailed placement
+     - every gap in a row closed after detailed placement
      - no filler is drawn yet (``unbuilt:cell:mcml_fill_1`` and the other fillers on the pending list)
+   * - Liberty
+     - ``read_liberty`` of the typical corner, and ``make block`` stops on ORD-2001 or ORD-2002
+     - OpenROAD only warns when a cell's LEF and Liberty pins differ
    * - wire length
      - ``report_wire_length -file``, read back
      - ``dbWire getLength`` returns an unusable pointer in this build's Tcl

@@ -251,23 +251,34 @@ foreach name {u0 u1 u2 u3} {
 """
 
 
-@pytest.mark.parametrize("gap, kept", [(0, True), (1, False), (2, False), (3, True)])
-def test_gaps_of_one_or_two_sites_are_closed(openroad, gap, kept):
+@pytest.mark.parametrize("gap", [0, 1, 2, 3, 10])
+def test_every_gap_is_closed(openroad, gap):
     body = f"""
 place [list u0 0 0 u1 [expr {{$width + {gap} * 480}}] 0 u2 0 18480 u3 $width 18480]
-puts "RESULT moved [close_small_gaps $block 480]"
+puts "RESULT moved [close_gaps $block 480]"
 """
     code, result, stderr = openroad(positions(body))
     assert code == 0, stderr
-    assert result[0] == f"moved {0 if kept else 1}"
-    assert result[2] == f"u1 {13440 + gap * 480 if kept else 13440}"
-    assert result[3:] == ["u2 0", "u3 13440"]
+    assert result[0] == f"moved {0 if gap == 0 else 1}"
+    assert result[1:] == ["u0 0", "u1 13440", "u2 0", "u3 13440"]
+
+
+def test_a_row_keeps_its_first_cell_and_closes_up_behind_it(openroad):
+    # a wide gap across from a cell edge of the other row one site away, the
+    # case that broke Act.b on the shared rail line of a routed block
+    body = """
+place [list u0 480 0 u1 [expr {$width + 4 * 480}] 0 u2 0 18480 u3 [expr {$width + 480}] 18480]
+puts "RESULT moved [close_gaps $block 480]"
+"""
+    code, result, stderr = openroad(positions(body))
+    assert code == 0, stderr
+    assert result == ["moved 2", "u0 480", "u1 13920", "u2 0", "u3 13440"]
 
 
 def test_a_cell_on_no_row_is_an_error(openroad):
     body = """
 place [list u0 0 0 u1 20000 0 u2 0 18480 u3 40000 5000]
-if {[catch {close_small_gaps $block 480} message]} { puts "RESULT error $message" }
+if {[catch {close_gaps $block 480} message]} { puts "RESULT error $message" }
 """
     code, result, stderr = openroad(body)
     assert result == ["error placement: u3 lies on no row (y = 5000)"]

@@ -102,8 +102,8 @@ Delays and transitions must agree within 1% and pin capacitances within 2%.
 
 By default it runs three points at every corner, the light load at a middle slew (100 ps, 5 fF), the shortest slew at the light load (20 ps, 5 fF), which is also the capacitance point, and the heaviest point (300 ps, 100 fF), with both edges of every arc.
 ``tests/test_liberty_check.py`` runs that on the committed Liberty files and the freshly extracted cell (208 figures from 24 runs, about 10 s on 8 cores).
-``make accuracy`` runs it at every grid point (``--points all``, 1616 figures from 200 runs, 77 s on 6 jobs).
-The whole grid on the Liberty files before and after the step bound:
+``make accuracy`` runs it at every grid point of the rebuilt Liberty files (``--points all``).
+The whole grid took 200 runs for 1616 figures, 77 s on 6 jobs (``MCML_JOBS=6 python3 scripts/liberty_check.py signoff/sg13g2_mcml.toml OUT --points all``), once on the Liberty files of commit 3e795ea (``--lib-dir``) and once on today's:
 
 .. list-table::
    :header-rows: 1

@@ -292,6 +292,33 @@ def test_missing_netlist_fails(tcl, tmp_path):
     assert failed and "no netlist" in message
 
 
+def test_bias_port_that_the_cell_lacks_fails(tcl, tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* empty\n")
+    failed, message = outcome(tcl, f"""
+        set config [mcml::characterise::configuration signoff/sg13g2_mcml.toml]
+        set corners [lrange [mcml::characterise::corners $config] 0 0]
+        set cell {{name mcml_buf_1 ports {{A A_N Y Y_N VDD VSS VN}} pairs {{{{A A_N}}}} outputs {{{{Y Y_N A}}}} bias {{VB}} netlist {netlist}}}
+        mcml::characterise::cell $cell $corners 0.30 {{}} {tmp_path} 1
+    """)
+    assert failed and "bias port VB is not a port of mcml_buf_1" in message
+
+
+def test_bias_ports_come_from_the_library_or_the_cell(tcl):
+    failed, message = outcome(tcl, """
+        set config {library {bias {VN open}} cell {{name other bias {VN open VB open}}}}
+        error "[mcml::characterise::bias_pins $config mcml_buf_1] / [mcml::characterise::bias_pins $config other]"
+    """)
+    assert failed and message == "VN / VN VB"
+
+
+def test_bias_port_is_probed_through_a_source(tcl):
+    failed, message = outcome(tcl, """
+        error [join [mcml::characterise::probed_instance mcml_buf_1 {A A_N Y Y_N VDD VSS VN} {VN}] |]
+    """)
+    assert failed and message == "xdut A A_N Y Y_N VDD VSS VN_pin mcml_buf_1|vprobe_VN VN VN_pin dc 0 ac 1"
+
+
 # VN's capacitance against the charge of a small step
 
 def test_vn_capacitance_against_a_charge_step(tmp_path):

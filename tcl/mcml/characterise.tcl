@@ -222,6 +222,7 @@ proc mcml::characterise::static_deck {job} {
 # The cell with its supplies, the switching pair on the given PWL points,
 # the side pairs held, and both output wires loaded alike.
 proc mcml::characterise::circuit {job title true_points complement_points} {
+    variable method
     dict with job {}
     lassign [levels $corner $swing] low high
     lassign $pair true complement
@@ -237,7 +238,6 @@ proc mcml::characterise::circuit {job title true_points complement_points} {
     foreach output $outputs {
         lappend lines "cload_$output $output 0 ${load}p"
     }
-    variable method
     lappend lines ".option method=$method reltol=1e-4 klu"
     return $lines
 }
@@ -248,14 +248,14 @@ proc mcml::characterise::transient_deck {job} {
     variable largest_step
     variable ramp_steps
     variable edge_steps
+    variable slews
+    variable loads
     dict with job {}
     lassign [levels $corner $swing] low high
     set ramp [expr {$slew / 0.6}]
     set t1 [expr {max(0.05, 2.0 * $ramp)}]
     set t2 [expr {$t1 + $ramp + $edge}]
     set stop [expr {$t2 + $ramp + $edge}]
-    variable slews
-    variable loads
     set step [expr {min($largest_step, $edge / $edge_steps)}]
     if {$slew == [lindex $slews 0] && $load == [lindex $loads 0]} {
         set step [expr {min($step, $ramp / $ramp_steps)}]

@@ -19,7 +19,7 @@ CONFIG := signoff/sg13g2_mcml.toml signoff/sg13g2_mcml.limits.toml
 
 all: views block signoff
 
-views: $(GDS) $(BUILT_LEF) $(BUILT_CDL) build/characterise.done
+views: $(GDS) $(BUILT_LEF) $(BUILT_CDL) build/standin/vn_standin.sp build/characterise.done
 
 block: build/block/mcml_block.gds
 
@@ -56,6 +56,10 @@ build/lef/mcml_site.lef: $(PACKAGE) scripts/write_site_lef.tcl
 
 build/cdl/%.cdl: cells/%.tcl sizes/%.tcl sizes/library.tcl $(PACKAGE) scripts/write_cdl.tcl
 	tclsh scripts/write_cdl.tcl . $* $@
+
+# the stand-in for mcml_bias, from the library's replica and shifter
+build/standin/vn_standin.sp: sizes/library.tcl $(PACKAGE) scripts/write_standin.tcl
+	tclsh scripts/write_standin.tcl . $@
 
 # signoff's own extraction: the netlist that its checks simulate
 build/extracted/%.spice: build/gds/%.gds cdl/%.cdl $(CONFIG)
@@ -97,6 +101,7 @@ commit-views: views
 	cp build/cdl/*.cdl cdl/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	cp build/standin/vn_standin.sp benches/
 
 clean:
 	rm -rf build

@@ -81,7 +81,8 @@ def test_library_values_read(read_library):
     failed, message = read_library(ROOT / "sizes" / "library.tcl")
     assert not failed, message
     assert message.startswith("shifter ")
-    for words in ["swing 0.30", "tail {density 2.5 length 1.0}", "pair {length 0.26 density {2.0 4.0}}"]:
+    for words in ["swing 0.30", "tail {density 2.5 length 1.0}", "lower {density 2.5}",
+                  "replica {current 30e-6 upper 2.5 load {w 0.5 l 3.0 segments 6 kind rppd}}"]:
         assert words in message
 
 
@@ -100,6 +101,12 @@ def test_tail_at_rule_reads(read_library):
     ("pair_backwards", "runs backwards"),
     ("no_shifter_sink", "has no 'shifter sink'"),
     ("shifter_unknown_part", "shifter has no part 'capacitor'"),
+    ("no_lower", "has no 'lower'"),
+    ("lower_twice", "lower is given twice"),
+    ("replica_no_load", "replica has no load"),
+    ("replica_load_not_rppd", "the replica's load must be rppd, not 'rhigh'"),
+    ("no_tied_sink", "has no 'tied sink'"),
+    ("tied_sink_narrow", "tied sink"),
 ])
 def test_bad_library_fails(read_library, case, words):
     failed, message = read_library(CASES / "library" / f"{case}.tcl")
@@ -128,6 +135,29 @@ puts "MESSAGE $result"
 ])
 def test_tail_width_follows_the_library_density(tcl, finger, length, fails):
     code, stdout, stderr = tcl(CHECK_TAIL, finger, length)
+    assert code == 0, stderr
+    assert (marked(stdout) == ["1"]) == fails, " ".join(marked(stdout, "MESSAGE"))
+
+
+CHECK_LOWER = """\
+set sizes [dict create file cell.tcl current 30e-6 devices [dict create series [dict create nf 8 w [lindex $argv 0] l 0.26]]]
+set library [dict create lower [dict create density 2.5]]
+set failed [catch {mcml::sizes::check_lower $sizes series $library} result]
+puts "RESULT $failed"
+puts "MESSAGE $result"
+"""
+
+
+# 30 uA at 2.5 uA/um wants 12 um of series device; 1% either way is allowed
+@pytest.mark.parametrize("finger, fails", [
+    ("1.5", False),
+    ("1.515", False),
+    ("1.485", False),
+    ("1.52", True),
+    ("1.48", True),
+])
+def test_series_width_follows_the_lower_density(tcl, finger, fails):
+    code, stdout, stderr = tcl(CHECK_LOWER, finger)
     assert code == 0, stderr
     assert (marked(stdout) == ["1"]) == fails, " ".join(marked(stdout, "MESSAGE"))
 

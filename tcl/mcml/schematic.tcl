@@ -44,36 +44,12 @@ proc mcml::schematic {cell ports devices {source ""}} {
     lappend lines ".SUBCKT $cell [join $ports]"
     set names {}
     foreach device $devices {
-        lassign $device name model terminals parameters
+        set name [lindex $device 0]
         if {$name in $names} {
             error "schematic: device $name appears twice in $cell"
         }
         lappend names $name
-        switch -- $model {
-            sg13_lv_nmos - sg13_lv_pmos {
-                if {[llength $terminals] != 4} {
-                    error "schematic: $name needs d g s b"
-                }
-                set w [dict get $parameters w]
-                set l [dict get $parameters l]
-                set ng [dict get $parameters ng]
-                mcml::check_mos $name [expr {$w / $ng}] $l
-                set text "X$name [join $terminals] $model w=[format_um $w] l=[format_um $l] ng=$ng m=1"
-            }
-            rppd {
-                if {[llength $terminals] != 3} {
-                    error "schematic: $name needs two heads and a bulk"
-                }
-                set w [dict get $parameters w]
-                set l [dict get $parameters l]
-                mcml::check_rppd $w $l
-                set text "X$name [join $terminals] rppd w=[format_um $w] l=[format_um $l] b=[dict get $parameters b] m=1"
-            }
-            default {
-                error "schematic: $name has an unknown model '$model'"
-            }
-        }
-        lappend lines $text
+        lappend lines [device_line $device]
     }
     lappend lines ".ENDS $cell"
     return "[join $lines \n]\n"
@@ -85,4 +61,33 @@ proc mcml::write_schematic {cell path} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
+}
+
+# The SPICE line of one device of a list.
+proc mcml::device_line {device} {
+    lassign $device name model terminals parameters
+    switch -- $model {
+        sg13_lv_nmos - sg13_lv_pmos {
+            if {[llength $terminals] != 4} {
+                error "schematic: $name needs d g s b"
+            }
+            set w [dict get $parameters w]
+            set l [dict get $parameters l]
+            set ng [dict get $parameters ng]
+            mcml::check_mos $name [expr {$w / $ng}] $l
+            return "X$name [join $terminals] $model w=[format_um $w] l=[format_um $l] ng=$ng m=1"
+        }
+        rppd {
+            if {[llength $terminals] != 3} {
+                error "schematic: $name needs two heads and a bulk"
+            }
+            set w [dict get $parameters w]
+            set l [dict get $parameters l]
+            mcml::check_rppd $w $l
+            return "X$name [join $terminals] rppd w=[format_um $w] l=[format_um $l] b=[dict get $parameters b] m=1"
+        }
+        default {
+            error "schematic: $name has an unknown model '$model'"
+        }
+    }
 }

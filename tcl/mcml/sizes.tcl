@@ -121,16 +121,19 @@ proc mcml::sizes::take_swing {resultVar value} {
 }
 
 proc mcml::sizes::library {path} {
-    set result [evaluate $path [dict create shifter {}] \
-        {swing take_library_swing tail take_tail pair take_pair shifter take_shifter}]
-    foreach key {swing tail pair} {
+    set result [evaluate $path [dict create shifter {} tied {}] \
+        {swing take_library_swing tail take_tail lower take_lower pair take_pair
+         replica take_replica shifter take_shifter tied take_tied}]
+    foreach key {swing tail lower pair replica} {
         if {![dict exists $result $key]} {
             error "sizes: $path has no '$key'"
         }
     }
-    foreach part {follower sink} {
-        if {![dict exists $result shifter $part]} {
-            error "sizes: $path has no 'shifter $part'"
+    foreach group {shifter tied} {
+        foreach part {follower sink} {
+            if {![dict exists $result $group $part]} {
+                error "sizes: $path has no '$group $part'"
+            }
         }
     }
     return $result
@@ -182,20 +185,75 @@ proc mcml::sizes::take_pair {resultVar args} {
 
 proc mcml::sizes::take_shifter {resultVar part args} {
     upvar 1 $resultVar result
-    if {[dict exists $result shifter $part]} {
-        error "shifter $part is given twice"
+    shifter_part result shifter $part $args
+}
+
+# The buffer's copy of the shifter, whose input is tied to VDD: the same
+# densities at the least current that holds its level.
+proc mcml::sizes::take_tied {resultVar part args} {
+    upvar 1 $resultVar result
+    shifter_part result tied $part $args
+}
+
+proc mcml::sizes::shifter_part {resultVar group part arguments} {
+    upvar 1 $resultVar result
+    if {[dict exists $result $group $part]} {
+        error "$group $part is given twice"
     }
     if {$part ni {follower sink}} {
-        error "shifter has no part '$part'"
+        error "$group has no part '$part'"
     }
-    set values [pairs "shifter $part" $args {nf w l}]
+    set values [pairs "$group $part" $arguments {nf w l}]
     dict with values {
-        count "nf of the shifter $part" $nf
-        number "w of the shifter $part" $w
-        number "l of the shifter $part" $l
+        count "nf of the $group $part" $nf
+        number "w of the $group $part" $w
+        number "l of the $group $part" $l
     }
-    mcml::check_mos "shifter $part" [dict get $values w] [dict get $values l]
-    dict set result shifter $part $values
+    mcml::check_mos "$group $part" [dict get $values w] [dict get $values l]
+    dict set result $group $part $values
+}
+
+# The lower pair's current density (uA/um of one side), shared by every
+# lower pair, the buffer's series device and the replica, so that every
+# tail sits at one V_DS.
+proc mcml::sizes::take_lower {resultVar args} {
+    upvar 1 $resultVar result
+    if {[dict exists $result lower]} {
+        error "lower is given twice"
+    }
+    set values [pairs "lower" $args {density}]
+    number "lower density" [dict get $values density]
+    dict set result lower $values
+}
+
+# The replica half-cell of mcml_bias and of its stand-in: its current, the
+# upper device's density and one load.
+proc mcml::sizes::take_replica {resultVar args} {
+    upvar 1 $resultVar result
+    if {[dict exists $result replica]} {
+        error "replica is given twice"
+    }
+    set load_at [lsearch -exact $args load]
+    if {$load_at < 0} {
+        error "replica has no load"
+    }
+    set values [pairs "replica" [lrange $args 0 [expr {$load_at - 1}]] {current upper}]
+    number "replica current" [dict get $values current]
+    number "replica upper density" [dict get $values upper]
+    set load [lrange $args [expr {$load_at + 1}] end]
+    if {[lindex $load 0] ne "rppd"} {
+        error "the replica's load must be rppd, not '[lindex $load 0]'"
+    }
+    set load_values [pairs "replica load" [lrange $load 1 end] {w l segments}]
+    dict with load_values {
+        number "w of the replica load" $w
+        number "l of the replica load" $l
+        count "segments of the replica load" $segments
+    }
+    mcml::check_rppd [dict get $load_values w] [dict get $load_values l]
+    dict set load_values kind rppd
+    dict set values load $load_values
+    dict set result replica $values
 }
 
 # The tail of a cell carries its current at the library's density.
@@ -208,6 +266,17 @@ proc mcml::sizes::check_tail {sizes library} {
     }
     if {abs([dict get $tail l] - [dict get $library tail length]) > 1e-9} {
         error "sizes: [dict get $sizes file]: the tail length is [dict get $tail l] um, not the library's [dict get $library tail length] um"
+    }
+}
+
+# A lower pair device (or the buffer's series device) carries the cell's
+# current at the library's lower density.
+proc mcml::sizes::check_lower {sizes name library} {
+    set device [dict get $sizes devices $name]
+    set width [expr {[dict get $device nf] * [dict get $device w]}]
+    set wanted [expr {[dict get $sizes current] * 1e6 / [dict get $library lower density]}]
+    if {abs($width - $wanted) > 0.01 * $wanted} {
+        error "sizes: [dict get $sizes file]: the $name device is $width um wide, not [format %.3g $wanted] um for [dict get $sizes current] A at [dict get $library lower density] uA/um"
     }
 }
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Stack study: shift windows of the two-level stack, and the level-shifter candidates."""
+"""Stack study: shift windows of the two-level stack at held current, the level-shifter
+candidates, the stand-in for mcml_bias, and the stage delay that judges settling."""
 
 import argparse
 import bisect
@@ -18,12 +19,21 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT_NGSPICE = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 MODELS = KIT_NGSPICE / "models"
+KIT_CELLS = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 RUNS = ROOT / "build" / "study" / "stack"
 WINDOW_DECK = ROOT / "benches" / "study" / "stack_window.sp"
 SHIFTER_DECK = ROOT / "benches" / "study" / "stack_shifter.sp"
+SHIFTER_CELLS = ROOT / "benches" / "study" / "shifters.inc"
+TIED_DECK = ROOT / "benches" / "study" / "stack_tied.sp"
+STANDIN = ROOT / "benches" / "vn_standin.sp"
+STANDIN_OPEN_DECK = ROOT / "benches" / "study" / "standin_open.sp"
+STANDIN_START_DECK = ROOT / "benches" / "study" / "standin_start.sp"
+RING_DECK = ROOT / "benches" / "ring.sp"
+BUFFER = ROOT / "build" / "extracted" / "mcml_buf_1.spice"
+STAGE_FILE = ROOT / "sizes" / "stage_delay.tcl"
 
-MAX_JOBS = 4
-HANG_GUARD_S = 600
+MAX_JOBS = 8
+HANG_GUARD_S = 900
 
 HEADROOM_MV = 50.0
 SHIFT_START = 0.0
@@ -35,19 +45,35 @@ TAIL_DENSITY = 2.5
 TAIL_LENGTH = 1.0
 SWINGS = (0.30, 0.35)
 PAIR_LENGTHS = (0.26, 0.13)
-DENSITIES = (2, 3, 4, 6, 8, 12, 20)
+DENSITIES = (2, 2.5, 3, 4, 6, 8, 12, 20)
+UPPER_DENSITIES = (0.5, 1, 2.5)
+# the widest finger of each device, as mcml_buf_1 draws them: the narrow-width
+# effect moves V_GS by 10 to 20 mV between these and fingers of 6 um
+FINGERS = {"pair": 2.0, "lower": 1.5, "tail": 3.0}
+LOWER_DENSITIES = (0.5, 1, 2.5, 4)
 
 BIT = 500e-12
 EDGE = 20e-12
 PATTERN_STOP = 149 * BIT
 BAND = 0.05
 RUNS_MEASURED = (1, 64)
-SPEEDUP_CAPACITANCE = 60e-15
+PIN_LIMIT_NA = 1.0
+TIED_LIMIT_MV = 5.0
+TIED_SCALES = (8, 16, 32, 64)
+TIED_FACTORS = (1, 1.25, 1.5, 1.6, 1.65, 1.7, 1.75, 1.8, 2)
+# the rows of mcml_buf_1 that hold the tied copy's fingers
+TIED_WIDEST = {"follower": 1.5, "sink": 2.4}
 
-WINDOW_COLUMNS = ("shift_v", "tail_mv", "lower_on_mv", "upper_on_mv", "steering")
+STANDIN_SWEEP_POINTS = 801
+STANDIN_AGREE_MV = 1.0
+
+WINDOW_COLUMNS = ("shift_v", "tail_mv", "lower_on_mv", "upper_on_mv", "steering", "tail_ua", "gain")
 WAVE_COLUMNS = ("time", "v(A)", "v(lower_on)", "v(lower_off)")
-SHIFTER_FIGURES = ("shift_v", "lower_swing_v", "supply_on_ua", "supply_off_ua", "tail_mv",
-                   "lower_on_mv", "sink_on_mv", "sink_off_mv", "steering")
+SHIFTER_FIGURES = ("shift_v", "lower_swing_v", "supply_ua", "pin_na", "tail_ua", "vn_v", "tail_mv",
+                   "lower_on_mv", "steering", "clock_fast_mv", "clock_slow_mv", "pin_ff", "plain_ff")
+TIED_FIGURES = ("shift_v", "library_shift_v", "supply_ua", "sink_mv", "series_mv", "tail_mv")
+STANDIN_OPEN_COLUMNS = ("drive", "error_v", "tail_ua")
+STANDIN_START_FIGURES = ("vn_op_v", "vn_start_v", "tail_op_ua", "tail_start_ua", "swing_op_v", "swing_start_v")
 
 FIGURE = re.compile(r"^\s*([a-z][a-z_0-9]*)\s*=\s*(.*?)\s*$")
 FAILURE = re.compile(r"^\s*error|simulation\(s\) aborted|timestep too small", re.I | re.M)
@@ -87,10 +113,19 @@ class DesignPoint:
     swing: float
     pair_length: float
     density: float
+    lower_density: float | None = None
+
+    @property
+    def lower(self):
+        return self.density if self.lower_density is None else self.lower_density
 
     @property
     def pair_width(self):
         return I_S * 1e6 / self.density
+
+    @property
+    def lower_width(self):
+        return I_S * 1e6 / self.lower
 
     @property
     def tail_width(self):
@@ -98,30 +133,56 @@ class DesignPoint:
 
     @property
     def label(self):
-        return f"dv{self.swing:.2f}_l{self.pair_length:.2f}_d{self.density:g}".replace(".", "p")
+        return (f"dv{self.swing:.2f}_l{self.pair_length:.2f}_d{self.density:g}_"
+                f"lower{self.lower:g}").replace(".", "p")
 
     def parameters(self):
+        def fingers(width, part):
+            return str(max(1, math.ceil(width / FINGERS[part] - 1e-9)))
+
         return {"swing": f"{self.swing:g}", "i_s": f"{I_S * 1e6:g}u",
-                "pair_w": f"{self.pair_width:g}u", "pair_l": f"{self.pair_length:g}u",
-                "tail_w": f"{self.tail_width:g}u", "tail_l": f"{TAIL_LENGTH:g}u"}
+                "pair_w": f"{self.pair_width:g}u", "lower_w": f"{self.lower_width:g}u",
+                "pair_l": f"{self.pair_length:g}u",
+                "tail_w": f"{self.tail_width:g}u", "tail_l": f"{TAIL_LENGTH:g}u",
+                "pair_ng": fingers(self.pair_width, "pair"), "lower_ng": fingers(self.lower_width, "lower"),
+                "tail_ng": fingers(self.tail_width, "tail")}
 
 
-DESIGN_POINTS = tuple(DesignPoint(swing, length, density)
-                      for swing in SWINGS for length in PAIR_LENGTHS for density in DENSITIES)
-SHIFTER_POINT = DesignPoint(0.30, 0.26, 2)
+DESIGN_POINTS = (tuple(DesignPoint(swing, length, density)
+                       for swing in SWINGS for length in PAIR_LENGTHS for density in DENSITIES)
+                 + tuple(DesignPoint(0.30, 0.26, upper, lower)
+                         for upper in UPPER_DENSITIES for lower in LOWER_DENSITIES if upper != lower or upper < 2))
+
+# The rule-sized stack: an upper pair dense enough for NM of 0.4 swings at ss, 125 C
+# (finding F2), over the library's lower density; and the buffer as drawn today.
+RULE_STACK = DesignPoint(0.30, 0.26, 0.5, 2.5)
+BUFFER_STACK = DesignPoint(0.30, 0.26, 2.5, 2.5)
+SHIFTER_STACKS = (RULE_STACK, BUFFER_STACK)
 
 
 @dataclass(frozen=True)
 class Shifter:
     subckt: str
     description: str
+    rule_sized: bool = True
 
 
 SHIFTERS = {
-    "S1": Shifter("shifter_s1", "wide low-density follower"),
-    "S2": Shifter("shifter_s2", "NMOS follower, I*R on rppd, PMOS follower"),
-    "S3": Shifter("shifter_s3", "S2 with a 60 fF MIM capacitor across R"),
-    "S4": Shifter("shifter_s4", "follower of S1 at 6 um, the library's shifter"),
+    "S4": Shifter("shifter_s4", "follower 6/1 um on a 6 uA sink, the first library shifter"),
+    "F12": Shifter("shifter_f12", "follower 12/1 um on a 6 uA sink"),
+    "F24": Shifter("shifter_f24", "follower 24/1 um on a 6 uA sink"),
+    "F48": Shifter("shifter_f48", "follower 48/1 um on a 6 uA sink"),
+    "SL24": Shifter("shifter_sl24", "follower 48/1 um on a 24 uA sink"),
+    "SL36": Shifter("shifter_sl36", "follower 72/1 um on a 36 uA sink"),
+    "SL48": Shifter("shifter_sl48", "follower 96/1 um on a 48 uA sink"),
+    "SL60": Shifter("shifter_sl60", "follower 120/1 um on a 60 uA sink"),
+    "SW48": Shifter("shifter_sw48", "follower 192/1 um on a 48 uA sink"),
+    "SW60": Shifter("shifter_sw60", "follower 240/1 um on a 60 uA sink"),
+    "SX48": Shifter("shifter_sx48", "follower 96/2 um on a 48 uA sink"),
+    "SS36": Shifter("shifter_ss36", "follower 96/0.26 um on a 36 uA sink"),
+    "IR": Shifter("shifter_ir", "NMOS follower, I*R of half the swing from VN, PMOS follower"),
+    "IR75": Shifter("shifter_ir75", "NMOS follower, I*R of three quarters of the swing from VN, PMOS follower"),
+    "U0": Shifter("shifter_none", "none: the lower pair at the upper levels", rule_sized=False),
 }
 
 
@@ -328,13 +389,14 @@ class Settle:
 def worst_settle(settles):
     unsettled = [settle for settle in settles if settle.time is None]
     if unsettled:
-        return min(unsettled, key=lambda settle: settle.watched)
+        return max(unsettled, key=lambda settle: settle.watched)
     return max(settles, key=lambda settle: settle.time)
 
 
-def settling(wave, swing, bit=BIT, edge=EDGE):
-    """Settling of both shifter outputs after each input edge of the pattern.
+def settling(wave, swing, bit=BIT, edge=EDGE, outputs=("v(lower_on)", "v(lower_off)")):
+    """Settling of an output pair after each edge of the pattern on v(A).
 
+    outputs names the wire that follows A and the one that opposes it.
     Returns {(direction, run): Settle}, direction 'rise' or 'fall' of the
     output and run the number of equal bits before the edge, each the worse
     of the two outputs.
@@ -368,7 +430,7 @@ def settling(wave, swing, bit=BIT, edge=EDGE):
     long_high = edges[edge_of(-1, 64)][0] - edge / 2
     long_low = edges[edge_of(1, 64)][0] - edge / 2
     band = BAND * swing
-    outputs = {"v(lower_on)": 1, "v(lower_off)": -1}
+    outputs = {outputs[0]: 1, outputs[1]: -1}
     results = {}
     for run in RUNS_MEASURED:
         for direction, name in ((1, "rise"), (-1, "fall")):
@@ -388,32 +450,7 @@ def settling(wave, swing, bit=BIT, edge=EDGE):
     return results
 
 
-# area and the MIM capacitor
-
-def kit_mim_densities(models=MODELS):
-    """Area (F/um^2, cap_typ) and perimeter (F/um) capacitance of cap_cmim."""
-    corners = Path(models, "cornerCAP.lib").read_text()
-    section = re.search(r"^\.lib\s+cap_typ\s*$(.*?)^\.endl", corners, re.I | re.M | re.S)
-    area = section and re.search(r"cap_carea\s*=\s*(\S+)", section[1], re.I)
-    model = re.search(r"^\.model\s+cmim_core\s+C\s*\((.*?)\)", Path(models, "capacitors_mod.lib").read_text(),
-                      re.I | re.M | re.S)
-    perimeter = model and re.search(r"\bCJSW\s*=\s*(\S+)", model[1], re.I)
-    if not area or not perimeter:
-        raise StudyError(f"cap_carea or cmim_core CJSW not found under {models}")
-    return spice_number(area[1]), spice_number(perimeter[1])
-
-
-def mim_side(capacitance, models=MODELS):
-    """Side in um of a square cap_cmim of the given capacitance at cap_typ, on the 5 nm grid."""
-    area, perimeter = kit_mim_densities(models)
-    side = (-4 * perimeter + math.sqrt(16 * perimeter ** 2 + 4 * area * capacitance)) / (2 * area)
-    return round(side / 0.005) * 0.005
-
-
-def mim_capacitance(side, models=MODELS):
-    area, perimeter = kit_mim_densities(models)
-    return area * side * side + perimeter * 4 * side
-
+# area
 
 def subckt_devices(text, name, parameters=None):
     """(model, {w, l, ng}) of each device of a subcircuit; sizes in um."""
@@ -462,7 +499,7 @@ def area_estimate(devices):
 def jobs():
     text = os.environ.get("MCML_JOBS", "").strip()
     if not text:
-        return MAX_JOBS
+        return min(MAX_JOBS, os.cpu_count() or 1)
     if not text.isdigit() or int(text) < 1:
         raise StudyError(f"MCML_JOBS='{text}' is not a positive whole number")
     return min(int(text), MAX_JOBS)
@@ -471,7 +508,7 @@ def jobs():
 def deck_text(template, condition, parameters, substitutions=None):
     """The template with the condition's models and the parameters put under its title line."""
     title, _, body = Path(template).read_text().partition("\n")
-    for key, value in (substitutions or {}).items():
+    for key, value in dict(substitutions or {}, ROOT=str(ROOT)).items():
         body = body.replace(f"@{key}@", value)
     left = sorted(set(PLACEHOLDER.findall(body)))
     if left:
@@ -483,8 +520,9 @@ def deck_text(template, condition, parameters, substitutions=None):
         f".lib {MODELS}/cornerCAP.lib cap_{condition.capacitor}",
         f".temp {condition.temp}",
         f".param vdd={condition.vdd:g}",
-        ".param " + " ".join(f"{key}={value}" for key, value in parameters.items()),
     ]
+    if parameters:
+        header.append(".param " + " ".join(f"{key}={value}" for key, value in parameters.items()))
     return title + "\n" + "\n".join(header) + "\n" + body
 
 
@@ -519,28 +557,6 @@ def run_ngspice(folder, text, timeout=HANG_GUARD_S):
     return done.stdout
 
 
-def run_window(point, condition, folder):
-    run_ngspice(folder, deck_text(WINDOW_DECK, condition, point.parameters()))
-    table = read_table(Path(folder) / "window.txt", WINDOW_COLUMNS)
-    check_sweep(table["shift_v"], Path(folder) / "window.txt")
-    return find_window(table["shift_v"], table["tail_mv"], table["lower_on_mv"])
-
-
-def shifter_parameters():
-    return dict(SHIFTER_POINT.parameters(), mim_side=f"{mim_side(SPEEDUP_CAPACITANCE):.3f}u")
-
-
-def run_shifter(key, condition, folder):
-    text = deck_text(SHIFTER_DECK, condition, shifter_parameters(), {"SHIFTER": SHIFTERS[key].subckt})
-    output = run_ngspice(folder, text)
-    figures = read_figures(output, SHIFTER_FIGURES, Path(folder) / "run.log")
-    wave = read_table(Path(folder) / "settle.txt", WAVE_COLUMNS)
-    if abs(wave["time"][-1] - PATTERN_STOP) > 1e-12:
-        raise StudyError(f"{folder}: the transient stopped at {wave['time'][-1] * 1e9:.3f} ns, "
-                         f"not {PATTERN_STOP * 1e9:g} ns")
-    return figures, settling(wave, SHIFTER_POINT.swing)
-
-
 def run_all(tasks):
     """Run (function, arguments) tasks on at most jobs() threads, each one ngspice; first error stops."""
     with ThreadPoolExecutor(max_workers=jobs()) as pool:
@@ -551,6 +567,368 @@ def run_all(tasks):
             for future in futures:
                 future.cancel()
             raise
+
+
+# windows at held current
+
+@dataclass(frozen=True)
+class WindowRun:
+    window: Window | None
+    gains: tuple
+    shifts: tuple
+
+
+def run_window(point, condition, folder):
+    run_ngspice(folder, deck_text(WINDOW_DECK, condition, point.parameters()))
+    table = read_table(Path(folder) / "window.txt", WINDOW_COLUMNS)
+    check_sweep(table["shift_v"], Path(folder) / "window.txt")
+    return find_window(table["shift_v"], table["tail_mv"], table["lower_on_mv"])
+
+
+def run_window_with_gain(point, condition, folder):
+    run_ngspice(folder, deck_text(WINDOW_DECK, condition, point.parameters()))
+    table = read_table(Path(folder) / "window.txt", WINDOW_COLUMNS)
+    check_sweep(table["shift_v"], Path(folder) / "window.txt")
+    window = find_window(table["shift_v"], table["tail_mv"], table["lower_on_mv"])
+    return WindowRun(window, tuple(table["gain"]), tuple(table["shift_v"]))
+
+
+def gain_in_window(run, low, high):
+    """Least gain of the upper pair over the shifts from low to high (V)."""
+    inside = [gain for shift, gain in zip(run.shifts, run.gains) if low - 1e-9 <= shift <= high + 1e-9]
+    if not inside:
+        raise StudyError(f"no sweep point between {low:.3f} and {high:.3f} V")
+    return min(inside)
+
+
+# stage delay
+
+def read_stage(path=STAGE_FILE):
+    """{condition: stage delay in s} from the stage file: 'stage CONDITION ring_ps PERIOD' lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path}: no such file; run 'stack_study.py stage'")
+    found = {}
+    for count, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        where = f"{path}:{count}"
+        if len(fields) != 4 or fields[0] != "stage" or fields[2] != "ring_ps":
+            raise StudyError(f"{where}: not 'stage CONDITION ring_ps PERIOD': '{line.strip()}'")
+        if fields[1] not in CONDITION:
+            raise StudyError(f"{where}: unknown condition {fields[1]}")
+        if fields[1] in found:
+            raise StudyError(f"{where}: {fields[1]} given twice")
+        period = number(fields[3], where)
+        if period <= 0:
+            raise StudyError(f"{where}: ring period {period} ps is not positive")
+        found[fields[1]] = period * 1e-12 / 10
+    missing = [condition.name for condition in CONDITIONS if condition.name not in found]
+    if missing:
+        raise StudyError(f"{path}: no stage delay at {', '.join(missing)}")
+    return found
+
+
+def stage_text(periods):
+    lines = ["# generated by scripts/stack_study.py stage from benches/ring.sp on the extracted "
+             "mcml_buf_1; do not edit",
+             "# the library's stage delay at each condition is the ring period over ten"]
+    lines += [f"stage {name} ring_ps {periods[name]:.1f}" for name in (c.name for c in CONDITIONS)]
+    return "\n".join(lines) + "\n"
+
+
+def bench_text(deck, condition, cells):
+    """A bench of benches/ with a condition's header, as signoff runs it, on the given cell netlists."""
+    title, _, body = Path(deck).read_text().partition("\n")
+    lines = []
+    for line in body.splitlines():
+        found = re.match(r"^\.include\s+\$ROOT/(\S+)\s*$", line, re.I)
+        lines.append((ROOT / found[1]).read_text().rstrip("\n") if found else line)
+    header = deck_text(Path(deck), condition, None).splitlines()[1:7]
+    includes = [f".include {path}" for path in cells]
+    return "\n".join([title] + header + includes + lines) + "\n"
+
+
+def kit_inverter_file(folder):
+    found = re.search(r"^\.subckt sg13g2_inv_1 .*?^\.ends.*?$", KIT_CELLS.read_text(), re.M | re.S | re.I)
+    if not found:
+        raise StudyError(f"no sg13g2_inv_1 in {KIT_CELLS}")
+    path = Path(folder) / "sg13g2_inv_1.spice"
+    path.write_text(found[0] + "\n")
+    return path
+
+
+def run_ring(condition, folder):
+    if not BUFFER.is_file():
+        raise StudyError(f"{BUFFER}: no extracted buffer; run 'make views'")
+    folder = Path(folder)
+    cells = folder.parent / f"cells_{condition.name}"
+    cells.mkdir(parents=True, exist_ok=True)
+    inverter = kit_inverter_file(cells)
+    output = run_ngspice(folder, bench_text(RING_DECK, condition, [BUFFER, inverter]))
+    return read_figures(output, ("period_ps",), Path(folder) / "run.log")["period_ps"]
+
+
+def settles_within(settles, stage):
+    """True if every edge of {(direction, run): Settle} settles within stage seconds."""
+    if not settles:
+        raise StudyError("no settling figure to judge")
+    return all(settle.time is not None and settle.time <= stage for settle in settles.values())
+
+
+def settling_ratio(settles, stage):
+    """Worst settling over the stage delay; an edge that never settled counts as its watch."""
+    return max((settle.watched if settle.time is None else settle.time) / stage
+               for settle in settles.values())
+
+
+# shifters at held current
+
+def shifter_text():
+    return SHIFTER_CELLS.read_text()
+
+
+def sink_names(key, text=None):
+    """Devices of a candidate whose gate is at VN (named xsink...)."""
+    found = re.search(rf"^\.subckt\s+{re.escape(SHIFTERS[key].subckt)}\b.*?$(.*?)^\.ends",
+                      text if text is not None else shifter_text(), re.I | re.M | re.S)
+    if not found:
+        raise StudyError(f"no subcircuit {SHIFTERS[key].subckt}")
+    return [line.split()[0] for line in found[1].splitlines()
+            if line.split() and line.split()[0].lower().startswith("xsink")]
+
+
+def sink_lines(names):
+    lines = []
+    for name in names:
+        for side in ("on", "off"):
+            device = f"@n.xdata.xshifter_{side}.{name}.nsg13_lv_nmos"
+            lines.append(f"let sink_{side}_{name}_mv = 1000 * ({device}[vds] - {device}[vdss])")
+            lines.append(f"print sink_{side}_{name}_mv")
+    return "\n".join(lines)
+
+
+@dataclass(frozen=True)
+class ShifterRun:
+    figures: dict
+    sinks: dict
+    settles: dict
+
+    @property
+    def least_sink(self):
+        return min(self.sinks.values()) if self.sinks else None
+
+
+def run_shifter(key, point, condition, folder):
+    names = sink_names(key)
+    text = deck_text(SHIFTER_DECK, condition, point.parameters(),
+                     {"SHIFTER": SHIFTERS[key].subckt, "SINKS": sink_lines(names)})
+    output = run_ngspice(folder, text)
+    figures = read_figures(output, SHIFTER_FIGURES, Path(folder) / "run.log")
+    sink_figures = tuple(f"sink_{side}_{name}_mv".lower() for name in names for side in ("on", "off"))
+    sinks = read_figures(output, sink_figures, Path(folder) / "run.log") if sink_figures else {}
+    wave = read_table(Path(folder) / "settle.txt", WAVE_COLUMNS)
+    if abs(wave["time"][-1] - PATTERN_STOP) > 1e-12:
+        raise StudyError(f"{folder}: the transient stopped at {wave['time'][-1] * 1e9:.3f} ns, "
+                         f"not {PATTERN_STOP * 1e9:g} ns")
+    return ShifterRun(figures, sinks, settling(wave, point.swing))
+
+
+@dataclass(frozen=True)
+class Verdict:
+    key: str
+    rule_sized: bool
+    rows_held: bool
+    pin_free: bool
+    settles: bool
+    ratio: float
+    current_ua: float
+
+
+def judge(key, runs, stages):
+    """Verdict of one candidate from its runs {condition name: ShifterRun} at the rule-sized stack."""
+    missing = [condition.name for condition in CONDITIONS if condition.name not in runs]
+    if missing:
+        raise StudyError(f"{key}: no run at {', '.join(missing)}")
+    rows = all(run.figures["tail_mv"] >= HEADROOM_MV and run.figures["lower_on_mv"] >= HEADROOM_MV
+               and all(value >= HEADROOM_MV for value in run.sinks.values())
+               for run in runs.values())
+    pin = all(abs(run.figures["pin_na"]) <= PIN_LIMIT_NA for run in runs.values())
+    settles = all(settles_within(run.settles, stages[name]) for name, run in runs.items())
+    ratio = max(settling_ratio(run.settles, stages[name]) for name, run in runs.items())
+    current = max(run.figures["supply_ua"] for run in runs.values())
+    return Verdict(key, SHIFTERS[key].rule_sized if key in SHIFTERS else True, rows, pin, settles,
+                   ratio, current)
+
+
+def choose(verdicts):
+    """The library shifter: every row held and no pin current, then settling within a stage
+    delay (else the least worst settling), then the least current. None if none holds the rows."""
+    eligible = [verdict for verdict in verdicts
+                if verdict.rule_sized and verdict.rows_held and verdict.pin_free]
+    if not eligible:
+        return None
+    return min(eligible, key=lambda verdict: (not verdict.settles,
+                                              0.0 if verdict.settles else verdict.ratio,
+                                              verdict.current_ua))
+
+
+# the buffer's tied-input shifter
+
+def library_shifter(path=ROOT / "sizes" / "library.tcl"):
+    """{part: (nf, w, l)} of the shifter lines of sizes/library.tcl."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if fields[:1] == ["shifter"] and len(fields) == 8:
+            values = dict(zip(fields[2::2], fields[3::2]))
+            found[fields[1]] = (int(values["nf"]), float(values["w"]), float(values["l"]))
+    if set(found) != {"follower", "sink"}:
+        raise StudyError(f"{path}: no shifter follower and sink")
+    return found
+
+
+def scaled(device, scale, widest=None, even=False):
+    """(nf, w, l) with its total width divided by scale, in fingers no wider than widest
+    (default: the device's own) and an even count if asked. Magic centres each finger, so its
+    width keeps to 10 nm, and its halves to the 5 nm grid."""
+    fingers, width, length = device
+    widest = width if widest is None else widest
+    total = fingers * width / scale
+    fingers = max(1, math.ceil(total / widest - 1e-9))
+    if even and fingers % 2:
+        fingers += 1
+    width = round(total / fingers / 0.01) * 0.01
+    if width < 0.15 - 1e-9:
+        raise StudyError(f"a finger of {width:.3f} um is under the kit's least width")
+    return fingers, width, length
+
+
+@dataclass(frozen=True, order=True)
+class Tied:
+    """The tied copy: every width of the library shifter over scale, the follower's then times factor."""
+    scale: int
+    factor: float
+
+    @property
+    def label(self):
+        return f"1/{self.scale} x{self.factor:g}"
+
+
+def tied_devices(tied, shifter=None):
+    """{part: (nf, w, l)} of a tied copy, in fingers no wider than the buffer's rows."""
+    shifter = shifter or library_shifter()
+    fingers, width, length = shifter["follower"]
+    # mcml::shifter puts the follower's output on both outer strips, so its
+    # fingers come in pairs
+    follower = scaled((fingers, width * tied.factor, length), tied.scale, TIED_WIDEST["follower"], even=True)
+    return {"follower": follower, "sink": scaled(shifter["sink"], tied.scale, TIED_WIDEST["sink"])}
+
+
+def shifter_subckt(name, devices):
+    """A follower and sink {part: (nf, w, l)} as subcircuit name, ports IN OUT VDD VSS VN."""
+    lines = [f".subckt {name} IN OUT VDD VSS VN"]
+    for part, terminals in (("follower", "VDD IN OUT VSS"), ("sink", "OUT VN VSS VSS")):
+        fingers, width, length = devices[part]
+        lines.append(f"x{part} {terminals} sg13_lv_nmos w={fingers * width:.3f}u l={length:g}u ng={fingers} m=1")
+    lines.append(".ends")
+    return "\n".join(lines)
+
+
+def tied_subckt(tied, shifter=None):
+    return shifter_subckt("shifter_tied", tied_devices(tied, shifter))
+
+
+def library_subckt(shifter=None):
+    """The library shifter as sizes/library.tcl gives it."""
+    return shifter_subckt("shifter_library", shifter or library_shifter())
+
+
+def run_tied(tied, condition, folder):
+    text = deck_text(TIED_DECK, condition, BUFFER_STACK.parameters(),
+                     {"TIED": tied_subckt(tied), "LIBRARY": library_subckt()})
+    output = run_ngspice(folder, text)
+    return read_figures(output, TIED_FIGURES, Path(folder) / "run.log")
+
+
+def choose_tied(results):
+    """The tied copy of least current whose shift stays within TIED_LIMIT_MV of the library
+    shifter's and whose sink keeps its 50 mV at every condition; ties go to the narrower follower.
+    The series device and tail follow the shift, so they are reported, not chosen on.
+    results {key: {condition: figures}}, each figures with library_shift_v of its own run."""
+    kept = []
+    for key, figures in results.items():
+        level = all(abs(values["shift_v"] - values["library_shift_v"]) * 1000 <= TIED_LIMIT_MV + 1e-9
+                    for values in figures.values())
+        rows = all(values["sink_mv"] >= HEADROOM_MV for values in figures.values())
+        if level and rows:
+            kept.append((max(values["supply_ua"] for values in figures.values()), key))
+    if not kept:
+        return None
+    return min(kept, key=lambda item: (item[0], getattr(item[1], "factor", 0)))[1]
+
+
+# stand-in for mcml_bias
+
+def standin_fixture(path=STANDIN):
+    text = Path(path).read_text()
+    if not re.search(r"^vfixture\s+fixture_vdd\s+0\s+\{vdd\}\s*$", text, re.M):
+        raise StudyError(f"{path}: no line 'vfixture fixture_vdd 0 {{vdd}}'")
+    return text
+
+
+def standin_deck(template, condition, supply, path=STANDIN):
+    fixture = re.sub(r"^vfixture\s+fixture_vdd\s+0\s+\{vdd\}\s*$", supply, standin_fixture(path), flags=re.M)
+    return deck_text(template, condition, None, {"FIXTURE": fixture})
+
+
+def crossings_of(values):
+    """Indices at which values change sign, a run of samples at exactly zero counting once."""
+    found = []
+    last = None
+    for index, value in enumerate(values):
+        if value == 0:
+            continue
+        if last is not None and (value > 0) != (values[last] > 0):
+            found.append(last)
+        last = index
+    return found
+
+
+def one_operating_point(drive, error):
+    """True if the replica's error falls from above zero to below it exactly once over the drive."""
+    if len(drive) != len(error) or len(drive) < 2:
+        raise StudyError("open-loop sweep columns differ in length or are too short")
+    if any(later <= earlier for earlier, later in zip(drive, drive[1:])):
+        raise StudyError("the open-loop drive does not rise through the sweep")
+    return error[0] > 0 > error[-1] and len(crossings_of(error)) == 1
+
+
+@dataclass(frozen=True)
+class StandinRun:
+    crossings: int
+    unique: bool
+    figures: dict
+
+    @property
+    def agrees(self):
+        return abs(self.figures["vn_start_v"] - self.figures["vn_op_v"]) * 1000 <= STANDIN_AGREE_MV
+
+
+def run_standin(condition, folder, fixture=STANDIN):
+    folder = Path(folder)
+    run_ngspice(folder / "open", standin_deck(STANDIN_OPEN_DECK, condition,
+                                              "vfixture fixture_vdd 0 {vdd}", fixture))
+    table = read_table(folder / "open" / "open.txt", STANDIN_OPEN_COLUMNS)
+    if len(table["drive"]) != STANDIN_SWEEP_POINTS:
+        raise StudyError(f"{folder}: the open-loop sweep has {len(table['drive'])} points, "
+                         f"not {STANDIN_SWEEP_POINTS}")
+    unique = one_operating_point(table["drive"], table["error_v"])
+    output = run_ngspice(folder / "start", standin_deck(
+        STANDIN_START_DECK, condition, "vfixture fixture_vdd 0 dc {vdd} pwl(0 0 1u {vdd})", fixture))
+    figures = read_figures(output, STANDIN_START_FIGURES, folder / "start" / "run.log")
+    return StandinRun(len(crossings_of(table["error_v"])), unique, figures)
 
 
 # tables
@@ -594,33 +972,39 @@ def command_line(command):
 def windows_report(results):
     rows = []
     per_condition = []
+    hot = CONDITION["slow_1p08V_125C"]
     for point in DESIGN_POINTS:
-        windows = {condition.name: results[(point, condition)] for condition in CONDITIONS}
+        runs = {condition.name: results[(point, condition)] for condition in CONDITIONS}
+        windows = {name: run.window for name, run in runs.items()}
         common = common_window(windows)
-        head = [f"{point.swing:.2f}", f"{point.pair_length:.2f}", f"{point.density:g}",
-                f"{point.pair_width:g}"]
+        head = [f"{point.swing:.2f}", f"{point.pair_length:.2f}", f"{point.density:g}", f"{point.lower:g}"]
         if common.closed:
-            rows.append(head + ["", "", "none", "no window at " + ", ".join(common.closed), ""])
+            rows.append(head + ["", "", "none", "", "no window at " + ", ".join(common.closed), ""])
+        elif not common.open:
+            rows.append(head + [millivolts(common.low), millivolts(common.high), "none", "",
+                                f"{', '.join(common.low_worst)}", f"{', '.join(common.high_worst)}"])
         else:
-            width = millivolts(common.high - common.low) if common.open else "none"
+            gain = gain_in_window(runs[hot.name], common.low, common.high)
             low_setter = f"{' and '.join(common.low_worst)} ({windows[common.low_worst[0]].low_limit})"
             high_setter = f"{' and '.join(common.high_worst)} ({windows[common.high_worst[0]].high_limit})"
-            rows.append(head + [millivolts(common.low), millivolts(common.high), width,
-                                low_setter, high_setter])
-        per_condition.append(head[:3] + [edge_text(windows[condition.name]) for condition in CONDITIONS])
+            rows.append(head + [millivolts(common.low), millivolts(common.high),
+                                millivolts(common.high - common.low), f"{gain:.2f}", low_setter, high_setter])
+        per_condition.append(head + [edge_text(windows[condition.name]) for condition in CONDITIONS])
 
     conditions = ", ".join(f"{condition.name} (res_{condition.resistor})" for condition in CONDITIONS)
     return "\n".join([
-        "Window of the lower-input shift in mV, common to the nine conditions.",
-        f"The tail and the lower ON device keep {HEADROOM_MV:g} mV of headroom or more inside it, with "
-        f"I_S = {I_S * 1e6:g} uA and the tail at {TAIL_DENSITY:g} uA/um and L = {TAIL_LENGTH:g} um.",
-        f"The shift is swept from {SHIFT_START:g} to {SHIFT_STOP:g} V in 5 mV steps.",
+        "Window of the lower-input shift in mV at held current, common to the nine conditions.",
+        f"The tail and the lower ON device keep {HEADROOM_MV:g} mV of headroom or more inside it. The "
+        f"replica stand-in holds each tail at I_S = {I_S * 1e6:g} uA, the tail at {TAIL_DENSITY:g} uA/um and "
+        f"L = {TAIL_LENGTH:g} um; d is the upper pair's density and lower the lower pair's (uA/um of one side).",
+        f"The shift is swept from {SHIFT_START:g} to {SHIFT_STOP:g} V in 5 mV steps. The gain is the "
+        "upper pair's least at its crossing over the common window at slow_1p08V_125C.",
         "Each edge names the condition that sets it, and in parentheses the device that closes "
         "the window just outside it there.",
         "",
         command_line("windows"),
         "",
-        rst_table(["dV (V)", "L (um)", "d (uA/um)", "W (um)", "low", "high", "width",
+        rst_table(["dV (V)", "L (um)", "d", "lower", "low", "high", "width", "gain ss 125",
                    "low edge set by", "high edge set by"], rows),
         "",
         "Window of each condition in mV of shift.",
@@ -629,107 +1013,249 @@ def windows_report(results):
         "",
         command_line("windows"),
         "",
-        rst_table(["dV (V)", "L (um)", "d (uA/um)"] + [short_condition(condition) for condition in CONDITIONS],
+        rst_table(["dV (V)", "L (um)", "d", "lower"] + [short_condition(condition) for condition in CONDITIONS],
                   per_condition),
     ])
 
 
-def shifters_report(results):
-    text = SHIFTER_DECK.read_text()
-    parameters = shifter_parameters()
-    side = mim_side(SPEEDUP_CAPACITANCE)
+def shifters_report(results, stages):
+    text = shifter_text()
     summary = []
     for key, shifter in SHIFTERS.items():
-        area = area_estimate(subckt_devices(text, shifter.subckt, parameters))
+        area = area_estimate(subckt_devices(text, shifter.subckt))
         summary.append([key, shifter.description, f"{area:.1f}"])
 
-    rows = []
-    slow = []
-    for key in SHIFTERS:
-        slow_rows = []
-        for condition in CONDITIONS:
-            figures, settles = results[(key, condition)]
-            sink = min(figures["sink_on_mv"], figures["sink_off_mv"])
-            rows.append([key, condition.name, millivolts(figures["shift_v"]),
-                         millivolts(figures["lower_swing_v"]), f"{figures['supply_on_ua']:.1f}",
-                         f"{figures['tail_mv']:.0f}", f"{figures['lower_on_mv']:.0f}", f"{sink:.0f}",
-                         f"{100 * figures['steering']:.1f}",
-                         *(settle_text(settles[(direction, run)])
-                           for run in RUNS_MEASURED for direction in ("rise", "fall"))])
-            if condition.process == "ss":
-                slow_rows.append((figures, sink, settles))
-        shifts = [figures["shift_v"] for figures, _, _ in slow_rows]
-        all_settles = [settle for _, _, settles in slow_rows for settle in settles.values()]
-        slow.append([key, f"{millivolts(min(shifts))}-{millivolts(max(shifts))}",
-                     f"{min(figures['tail_mv'] for figures, _, _ in slow_rows):.0f}",
-                     f"{min(figures['lower_on_mv'] for figures, _, _ in slow_rows):.0f}",
-                     f"{min(sink for _, sink, _ in slow_rows):.0f}",
-                     f"{100 * min(figures['steering'] for figures, _, _ in slow_rows):.1f}",
-                     settle_text(worst_settle(all_settles))])
+    parts = []
+    verdicts = []
+    for point in SHIFTER_STACKS:
+        rows = []
+        least = []
+        for key in SHIFTERS:
+            runs = {condition.name: results[(key, point, condition)] for condition in CONDITIONS}
+            for condition in CONDITIONS:
+                run = runs[condition.name]
+                figures = run.figures
+                rows.append([key, condition.name, millivolts(figures["shift_v"]),
+                             f"{figures['tail_mv']:.0f}", f"{figures['lower_on_mv']:.0f}",
+                             "-" if run.least_sink is None else f"{run.least_sink:.0f}",
+                             f"{100 * figures['steering']:.1f}",
+                             *(settle_text(run.settles[(direction, count)])
+                               for count in RUNS_MEASURED for direction in ("rise", "fall")),
+                             f"{stages[condition.name] * 1e12:.0f}",
+                             f"{figures['clock_fast_mv']:.0f}", f"{figures['clock_slow_mv']:.0f}",
+                             f"{figures['supply_ua']:.1f}", f"{figures['pin_na']:.2g}",
+                             f"{figures['pin_ff']:.0f}", f"{figures['plain_ff']:.0f}"])
+            verdict = judge(key, runs, stages)
+            if point == RULE_STACK:
+                verdicts.append(verdict)
+            shifts = [run.figures["shift_v"] for run in runs.values()]
+            sinks = [run.least_sink for run in runs.values() if run.least_sink is not None]
+            least.append([key, f"{millivolts(min(shifts))}-{millivolts(max(shifts))}",
+                          f"{min(run.figures['tail_mv'] for run in runs.values()):.0f}",
+                          f"{min(run.figures['lower_on_mv'] for run in runs.values()):.0f}",
+                          f"{min(sinks):.0f}" if sinks else "-",
+                          f"{100 * min(run.figures['steering'] for run in runs.values()):.1f}",
+                          f"{verdict.ratio:.2f}",
+                          f"{min(run.figures['clock_fast_mv'] for run in runs.values()):.0f}",
+                          f"{min(run.figures['clock_slow_mv'] for run in runs.values()):.0f}",
+                          f"{max(run.figures['pin_ff'] for run in runs.values()):.0f}",
+                          f"{max(run.figures['plain_ff'] for run in runs.values()):.0f}",
+                          f"{verdict.current_ua:.1f}",
+                          "yes" if verdict.rows_held else "no"])
+        label = (f"upper pair {point.density:g} uA/um, lower pair {point.lower:g} uA/um, "
+                 f"dV = {point.swing:.2f} V, L = {point.pair_length:g} um")
+        parts += [
+            f"Shifters in the stack at held current: {label}.",
+            "",
+            command_line("shifters"),
+            "",
+            rst_table(["shifter", "shift (mV)", "tail (mV)", "lower ON (mV)", "sink (mV)", "steering (%)",
+                       "settling / stage", "4.5 GHz (mV)", "3 GHz (mV)", "pin (fF)", "upper pin (fF)",
+                       "current (uA)", "rows held"], least),
+            "",
+            f"Each condition: {label}.",
+            "",
+            command_line("shifters"),
+            "",
+            rst_table(["shifter", "condition", "shift", "tail", "lower ON", "sink", "steering", "rise 1",
+                       "fall 1", "rise 64", "fall 64", "stage", "4.5 GHz", "3 GHz", "current", "pin (nA)",
+                       "pin (fF)", "upper pin (fF)"], rows),
+            "",
+        ]
 
+    chosen = choose(verdicts)
+    verdict_rows = [[verdict.key, "yes" if verdict.rows_held else "no", "yes" if verdict.pin_free else "no",
+                     "yes" if verdict.settles else "no", f"{verdict.ratio:.2f}", f"{verdict.current_ua:.1f}",
+                     "yes" if verdict.rule_sized else "no"] for verdict in verdicts]
     return "\n".join([
-        "Level-shifter candidates.",
+        "Level-shifter candidates at held current.",
         "The area is an estimate per shifter from drawn device outlines, not from a layout, "
         "and a two-level cell needs two shifters.",
-        f"The MIM capacitor of S3 is {side:.3f} um square, {mim_capacitance(side) * 1e15:.1f} fF at "
-        "cap_typ, and takes the corner of the resistors (cap_wcs at ss, cap_bcs at ff).",
         "",
         command_line("shifters"),
         "",
         rst_table(["shifter", "circuit", "area estimate (um2)"], summary),
         "",
-        f"Shifters in the stack at dV = {SHIFTER_POINT.swing:.2f} V, L = {SHIFTER_POINT.pair_length:g} um, "
-        f"d = {SHIFTER_POINT.density:g} uA/um and I_S = {I_S * 1e6:g} uA.",
-        "Shift is VDD - v(OUT) with IN at VDD, and lower swing is the difference of the two shifter outputs.",
-        "Supply is the current of the shifter with IN at VDD, and sink is the lower headroom of the two "
-        "shifter sinks.",
-        f"Settling is in ps from the input's 50% point until OUT stays within "
-        f"{BAND * SHIFTER_POINT.swing * 1000:.0f} mV of its final value, after one bit and after 64 equal "
-        "bits, the worse of the two shifters.",
-        "A value >N was still outside the band when the next input edge started, N ps later.",
+        "Headroom columns are the least over the nine conditions. Settling / stage is the worst ratio of "
+        "settling to 5% of the swing from an ideal input edge, after one and after 64 equal bits, to the "
+        f"stage delay of {STAGE_FILE.relative_to(ROOT)} at the same condition (an edge still outside the band "
+        "at the next input edge counts as that watch). The clock columns are the least amplitude of the "
+        "shifted clock pair, half its peak-to-peak difference over the last ten cycles. Pin is the charge "
+        "into one shifter input over an edge, over the swing, and upper pin the same for a gate of the "
+        "stack's upper pair. Current is the most supply current of the two shifters of one input pair.",
+        "Per-condition settling columns are ps from the input's 50% point; a value >N was still outside "
+        "the band when the next input edge started, N ps later.",
+        "",
+        *parts,
+        "The choice, from the rule-sized stack: every 50 mV row held at every condition, no current from "
+        f"the pin (at most {PIN_LIMIT_NA:g} nA), then settling within one stage delay (else the least "
+        "worst ratio), then current.",
         "",
         command_line("shifters"),
         "",
-        rst_table(["shifter", "condition", "shift (mV)", "lower swing (mV)", "supply (uA)", "tail (mV)",
-                   "lower ON (mV)", "sink (mV)", "steering (%)", "rise 1", "fall 1", "rise 64",
-                   "fall 64"], rows),
+        rst_table(["shifter", "rows held", "no pin current", "settles in a stage", "settling / stage",
+                   "current (uA)", "rule-sized"], verdict_rows),
         "",
-        "Range of the shift, lowest headroom and steering, and the slowest settling of any edge at the "
-        "slow conditions (ss, 1.08 V, res_wcs at -40, 25 and 125 C).",
-        "",
-        command_line("shifters"),
-        "",
-        rst_table(["shifter", "shift (mV)", "tail (mV)", "lower ON (mV)", "sink (mV)", "steering (%)",
-                   "settling (ps)"], slow),
+        f"chosen: {chosen.key if chosen else 'none holds every row'}",
     ])
 
 
+def tied_report(results):
+    chosen = choose_tied(results)
+    rows = []
+    for key in sorted(results):
+        figures = results[key]
+        offsets = [(values["shift_v"] - values["library_shift_v"]) * 1000 for values in figures.values()]
+        rows.append([key.label, f"{min(offsets):+.1f} to {max(offsets):+.1f}",
+                     f"{max(values['supply_ua'] for values in figures.values()):.2f}",
+                     f"{min(values['sink_mv'] for values in figures.values()):.0f}",
+                     f"{min(values['series_mv'] for values in figures.values()):.0f}",
+                     f"{min(values['tail_mv'] for values in figures.values()):.0f}"])
+    detail = []
+    if chosen:
+        for name, values in results[chosen].items():
+            detail.append([name, millivolts(values["shift_v"]), millivolts(values["library_shift_v"]),
+                           f"{values['supply_ua']:.2f}", f"{values['sink_mv']:.0f}",
+                           f"{values['series_mv']:.0f}", f"{values['tail_mv']:.0f}"])
+    return "\n".join([
+        "The buffer's tied-input shifter: the library shifter with every width over the scale and the "
+        "follower's then times the factor, in fingers no wider than the buffer's rows "
+        f"({TIED_WIDEST['follower']:g} um for the follower, {TIED_WIDEST['sink']:g} um for the sink), in the "
+        "buffer's stack at held current.",
+        f"A copy is kept if its shift stays within {TIED_LIMIT_MV:g} mV of the library shifter's in the "
+        "replica of the same run and its sink keeps 50 mV at every condition; the kept copy of least "
+        "current is chosen. The series device and tail are the buffer's rows at that shift.",
+        "Offsets are the copy's shift less the library shifter's over the nine conditions, current is the "
+        "most, and headroom the least.",
+        "",
+        command_line("tied"),
+        "",
+        rst_table(["copy", "offset (mV)", "current (uA)", "sink (mV)", "series (mV)", "tail (mV)"], rows),
+        "",
+        f"chosen: {chosen.label if chosen else 'none'}",
+        "",
+        rst_table(["condition", "shift (mV)", "library shift (mV)", "current (uA)", "sink (mV)",
+                   "series (mV)", "tail (mV)"], detail) if chosen else "",
+        "",
+        tied_subckt(chosen) if chosen else "",
+    ])
+
+
+def standin_report(results):
+    rows = []
+    for condition in CONDITIONS:
+        run = results[condition.name]
+        figures = run.figures
+        rows.append([condition.name, str(run.crossings), "yes" if run.unique else "no",
+                     f"{figures['vn_op_v'] * 1000:.1f}", f"{figures['vn_start_v'] * 1000:.1f}",
+                     "yes" if run.agrees else "no", f"{figures['tail_op_ua']:.2f}",
+                     f"{figures['swing_op_v'] * 1000:.1f}"])
+    return "\n".join([
+        "The stand-in for mcml_bias (benches/vn_standin.sp).",
+        "Open loop, the amplifier's drive is swept over its whole bounded range; one operating point means "
+        "that the replica's output crosses VDD - dV exactly once, from above to below.",
+        "Closed loop, a power-up from every node at 0 V (supply ramp of 1 us, then 2 us) must end at the "
+        f"operating point's VN within {STANDIN_AGREE_MV:g} mV.",
+        "",
+        command_line("standin"),
+        "",
+        rst_table(["condition", "crossings", "one point", "VN op (mV)", "VN after power-up (mV)", "agrees",
+                   "replica tail (uA)", "replica swing (mV)"], rows),
+    ])
+
+
+def stage_report(periods):
+    rows = [[name, f"{period:.1f}", f"{period / 10:.1f}"] for name, period in periods.items()]
+    return "\n".join([
+        "Ring period of the extracted mcml_buf_1 (benches/ring.sp) and the stage delay, a tenth of it.",
+        "",
+        command_line("stage"),
+        "",
+        rst_table(["condition", "ring period (ps)", "stage delay (ps)"], rows),
+    ])
+
+
+# commands
+
 def study_windows():
-    tasks = [(run_window, (point, condition, RUNS / "windows" / point.label / condition.name))
-             for point in DESIGN_POINTS for condition in CONDITIONS]
     keys = [(point, condition) for point in DESIGN_POINTS for condition in CONDITIONS]
+    tasks = [(run_window_with_gain, (point, condition, RUNS / "windows" / point.label / condition.name))
+             for point, condition in keys]
     return windows_report(dict(zip(keys, run_all(tasks)))), len(tasks)
 
 
 def study_shifters():
-    tasks = [(run_shifter, (key, condition, RUNS / "shifters" / key / condition.name))
-             for key in SHIFTERS for condition in CONDITIONS]
-    keys = [(key, condition) for key in SHIFTERS for condition in CONDITIONS]
-    return shifters_report(dict(zip(keys, run_all(tasks)))), len(tasks)
+    stages = read_stage()
+    keys = [(key, point, condition) for key in SHIFTERS for point in SHIFTER_STACKS for condition in CONDITIONS]
+    tasks = [(run_shifter, (key, point, condition, RUNS / "shifters" / key / point.label / condition.name))
+             for key, point, condition in keys]
+    return shifters_report(dict(zip(keys, run_all(tasks))), stages), len(tasks)
+
+
+def study_tied():
+    copies = [Tied(scale, factor) for scale in TIED_SCALES for factor in TIED_FACTORS]
+    keys = [(tied, condition) for tied in copies for condition in CONDITIONS]
+    tasks = [(run_tied, (tied, condition, RUNS / "tied" / f"scale{tied.scale}_x{tied.factor:g}" / condition.name))
+             for tied, condition in keys]
+    results = {}
+    for (tied, condition), figures in zip(keys, run_all(tasks)):
+        results.setdefault(tied, {})[condition.name] = figures
+    return tied_report(results), len(tasks)
+
+
+def study_standin():
+    tasks = [(run_standin, (condition, RUNS / "standin" / condition.name)) for condition in CONDITIONS]
+    results = dict(zip((condition.name for condition in CONDITIONS), run_all(tasks)))
+    report = standin_report(results)
+    failed = [name for name, run in results.items() if not (run.unique and run.agrees)]
+    if failed:
+        raise StudyError(report + "\n\nthe stand-in has no single operating point at " + ", ".join(failed))
+    return report, 2 * len(tasks)
+
+
+def study_stage():
+    tasks = [(run_ring, (condition, RUNS / "stage" / condition.name)) for condition in CONDITIONS]
+    periods = dict(zip((condition.name for condition in CONDITIONS), run_all(tasks)))
+    STAGE_FILE.write_text(stage_text(periods))
+    return stage_report(periods), len(tasks)
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(
-        description="Stack study of sg13g2_mcml. Runs at most 4 ngspice processes at once "
-                    "(fewer with MCML_JOBS), each in its own folder under build/study/stack.")
+        description="Stack study of sg13g2_mcml. Runs at most 8 ngspice processes at once "
+                    "(fewer with MCML_JOBS or fewer cores), each in its own folder under build/study/stack.")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("windows", help="shift window of every design point over the nine conditions")
     commands.add_parser("shifters", help="the shifter candidates in the stack at every condition")
+    commands.add_parser("tied", help="the buffer's tied-input shifter scaled down")
+    commands.add_parser("standin", help="one operating point of the stand-in for mcml_bias")
+    commands.add_parser("stage", help="write sizes/stage_delay.tcl from the ring of the extracted buffer")
     chosen = parser.parse_args(arguments)
 
     start = time.monotonic()
     try:
-        report, count = {"windows": study_windows, "shifters": study_shifters}[chosen.command]()
+        report, count = {"windows": study_windows, "shifters": study_shifters, "tied": study_tied,
+                         "standin": study_standin, "stage": study_stage}[chosen.command]()
     except StudyError as error:
         print(f"stack_study: {error}", file=sys.stderr)
         return 1

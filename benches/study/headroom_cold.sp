@@ -1,14 +1,12 @@
-* mcml_buf_1 tail headroom over temperature at ss, 1.08 V (schematic, stand-in VN fixture)
+* mcml_buf_1 tail headroom over temperature at ss, 1.08 V (schematic, VN from the stand-in for mcml_bias)
 .lib cornerMOSlv.lib mos_ss
 .lib cornerRES.lib res_wcs
 .include @ROOT@/cdl/mcml_buf_1.cdl
-.param vdd=1.08 swing=0.35
+.param vdd=1.08 swing=0.30
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
-vfixture fixture_vdd 0 {vdd}
-ifixture fixture_vdd VN 50u
-xfixture VN VN VSS VSS sg13_lv_nmos w=12u l=1u ng=4 m=1
+.include @ROOT@/benches/vn_standin.sp
 va A 0 {vdd}
 van A_N 0 {vdd - swing}
 xdut A A_N Y Y_N VDD VSS VN mcml_buf_1

@@ -7,9 +7,7 @@
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
-vfixture fixture_vdd 0 1.2
-ifixture fixture_vdd VN 50u
-xfixture VN VN VSS VSS sg13_lv_nmos w=12u l=1u ng=4 m=1
+.include @ROOT@/benches/vn_standin.sp
 
 * bistable in state 1, the high wire lowered by 0.3 V over the ramp time
 xdut A A_N Y Y_N VDD VSS VN mcml_buf_1

@@ -1,53 +1,47 @@
-* two-level stack with a level shifter on each lower input: shift, supply current, headroom and settling (template for scripts/stack_study.py shifters)
-.options itl1=200 itl4=50
+* two-level stack at held current with a level shifter on each lower input: shift, currents, headroom, steering, pin load, settling and the amplitude of a shifted clock (template for scripts/stack_study.py shifters)
+.options itl1=300 itl4=50
 .param bit=500p edge=20p hi={vdd} lo={vdd - swing}
-
-* S1, wide low-density follower
-.subckt shifter_s1 IN OUT VDD VSS VN
-xfollower VDD IN OUT VSS sg13_lv_nmos w=16u l=1u ng=4 m=1
-xsink OUT VN VSS VSS sg13_lv_nmos w=2.4u l=1u ng=1 m=1
-.ends
-
-* S4, the library's shifter: S1 at 6 um, so that its shift sits in the middle of the window
-.subckt shifter_s4 IN OUT VDD VSS VN
-xfollower VDD IN OUT VSS sg13_lv_nmos w=6u l=1u ng=4 m=1
-xsink OUT VN VSS VSS sg13_lv_nmos w=2.4u l=1u ng=1 m=1
-.ends
-
-* S2, NMOS follower, I*R drop on rppd, PMOS follower
-.subckt shifter_s2 IN OUT VDD VSS VN
-xfollower VDD IN X VSS sg13_lv_nmos w=4u l=0.26u ng=2 m=1
-xdrop1 X drop1 VSS rppd w=0.5u l=6u b=0 m=1
-xdrop2 drop1 drop2 VSS rppd w=0.5u l=6u b=0 m=1
-xdrop3 drop2 drop3 VSS rppd w=0.5u l=6u b=0 m=1
-xdrop4 drop3 drop4 VSS rppd w=0.5u l=6u b=0 m=1
-xdrop5 drop4 Z VSS rppd w=0.5u l=6u b=0 m=1
-xsink Z VN VSS VSS sg13_lv_nmos w=8u l=1u ng=4 m=1
-xpfollower VSS Z OUT VDD sg13_lv_pmos w=8u l=0.26u ng=4 m=1
-xpsource OUT VSS VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 m=1
-.ends
-
-* S3, S2 with a MIM speed-up capacitor across the drop
-.subckt shifter_s3 IN OUT VDD VSS VN
-xfollower VDD IN X VSS sg13_lv_nmos w=4u l=0.26u ng=2 m=1
-xdrop1 X drop1 VSS rppd w=0.5u l=6u b=0 m=1
-xdrop2 drop1 drop2 VSS rppd w=0.5u l=6u b=0 m=1
-xdrop3 drop2 drop3 VSS rppd w=0.5u l=6u b=0 m=1
-xdrop4 drop3 drop4 VSS rppd w=0.5u l=6u b=0 m=1
-xdrop5 drop4 Z VSS rppd w=0.5u l=6u b=0 m=1
-xspeedup X Z cap_cmim w={mim_side} l={mim_side}
-xsink Z VN VSS VSS sg13_lv_nmos w=8u l=1u ng=4 m=1
-xpfollower VSS Z OUT VDD sg13_lv_pmos w=8u l=0.26u ng=4 m=1
-xpsource OUT VSS VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 m=1
-.ends
+.include @ROOT@/benches/study/shifters.inc
+.include @ROOT@/benches/study/replica.inc
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
 
-* stand-in VN fixture on a supply of its own
-vfixture fixture_vdd 0 {vdd}
-ifixture fixture_vdd VN 50u
-xfixture VN VN VSS VSS sg13_lv_nmos w=20u l=1u ng=4 m=1
+* the replica's lower gate through a copy of the shifter with its input at VDD
+xfixture_shifter fixture_vdd fixture_sh fixture_vdd VSS VN @SHIFTER@
+
+* one stack: ideal loads, upper pair held with its ON side at VDD, and the
+* lower pair driven through two shifters
+.subckt stack IN IN_N VDD VSS VN lower_on lower_off
+vsense_pin IN pin 0
+vsense_on VDD shifter_on_vdd 0
+vsense_off VDD shifter_off_vdd 0
+xshifter_on pin lower_on shifter_on_vdd VSS VN @SHIFTER@
+xshifter_off IN_N lower_off shifter_off_vdd VSS VN @SHIFTER@
+rload_y VDD Y {swing / i_s}
+rload_y_n VDD Y_N {swing / i_s}
+vupper_off VDD upper_off {swing}
+xupper_on Y_N VDD CS VSS sg13_lv_nmos w={pair_w} l={pair_l} ng={pair_ng} m=1
+xupper_off Y upper_off CS VSS sg13_lv_nmos w={pair_w} l={pair_l} ng={pair_ng} m=1
+xlower_on CS lower_on NT VSS sg13_lv_nmos w={lower_w} l={pair_l} ng={lower_ng} m=1
+xlower_off Y lower_off NT VSS sg13_lv_nmos w={lower_w} l={pair_l} ng={lower_ng} m=1
+xtail NT VN VSS VSS sg13_lv_nmos w={tail_w} l={tail_l} ng={tail_ng} m=1
+.ends
+
+* the same stack with its upper pair on the pins and its lower pair at an
+* ideal shift, for the load of an upper-pair pin
+.subckt upper_stack IN IN_N VDD VSS VN
+vsense_pin IN pin 0
+rload_y VDD Y {swing / i_s}
+rload_y_n VDD Y_N {swing / i_s}
+xupper_on Y_N pin CS VSS sg13_lv_nmos w={pair_w} l={pair_l} ng={pair_ng} m=1
+xupper_off Y IN_N CS VSS sg13_lv_nmos w={pair_w} l={pair_l} ng={pair_ng} m=1
+vlower_on VDD lower_on 0.35
+vlower_off VDD lower_off {0.35 + swing}
+xlower_on CS lower_on NT VSS sg13_lv_nmos w={lower_w} l={pair_l} ng={lower_ng} m=1
+xlower_off Y lower_off NT VSS sg13_lv_nmos w={lower_w} l={pair_l} ng={lower_ng} m=1
+xtail NT VN VSS VSS sg13_lv_nmos w={tail_w} l={tail_l} ng={tail_ng} m=1
+.ends
 
 * lower input A: four ones, 0101 0101 0, 64 ones, 64 zeros, eight ones
 va A 0 pwl(0 {hi}
@@ -65,35 +59,31 @@ va A 0 pwl(0 {hi}
 + {141*bit} {lo} {141*bit+edge} {hi})
 ba_n A_N 0 v = {hi + lo} - v(A)
 
-* shifters, each on its own supply sense
-vsense_on VDD shifter_on_vdd 0
-vsense_off VDD shifter_off_vdd 0
-xshifter_on A lower_on shifter_on_vdd VSS VN @SHIFTER@
-xshifter_off A_N lower_off shifter_off_vdd VSS VN @SHIFTER@
+xdata A A_N VDD VSS VN lower_on lower_off stack
+xplain A A_N VDD VSS VN upper_stack
 
-* stack
-rload_y VDD Y {swing / i_s}
-rload_y_n VDD Y_N {swing / i_s}
-vupper_off VDD upper_off {swing}
-xupper_on Y_N VDD CS VSS sg13_lv_nmos w={pair_w} l={pair_l} ng=2 m=1
-xupper_off Y upper_off CS VSS sg13_lv_nmos w={pair_w} l={pair_l} ng=2 m=1
-xlower_on CS lower_on NT VSS sg13_lv_nmos w={pair_w} l={pair_l} ng=2 m=1
-xlower_off Y lower_off NT VSS sg13_lv_nmos w={pair_w} l={pair_l} ng=2 m=1
-xtail NT VN VSS VSS sg13_lv_nmos w={tail_w} l={tail_l} ng=4 m=1
+* clocks at 4.5 and 3 GHz on stacks of their own
+vclock_fast CLK_FAST 0 pulse({hi} {lo} 0 {edge} {edge} {0.5 / 4.5e9 - edge} {1 / 4.5e9})
+bclock_fast_n CLK_FAST_N 0 v = {hi + lo} - v(CLK_FAST)
+xclock_fast CLK_FAST CLK_FAST_N VDD VSS VN fast_on fast_off stack
+vclock_slow CLK_SLOW 0 pulse({hi} {lo} 0 {edge} {edge} {0.5 / 3e9 - edge} {1 / 3e9})
+bclock_slow_n CLK_SLOW_N 0 v = {hi + lo} - v(CLK_SLOW)
+xclock_slow CLK_SLOW CLK_SLOW_N VDD VSS VN slow_on slow_off stack
 
 .control
 * A is high at the operating point
 op
 let shift_v = v(VDD) - v(lower_on)
 let lower_swing_v = v(lower_on) - v(lower_off)
-let supply_on_ua = 1e6 * i(vsense_on)
-let supply_off_ua = 1e6 * i(vsense_off)
-let tail_mv = 1000 * (@n.xtail.nsg13_lv_nmos[vds] - @n.xtail.nsg13_lv_nmos[vdss])
-let lower_on_mv = 1000 * (@n.xlower_on.nsg13_lv_nmos[vds] - @n.xlower_on.nsg13_lv_nmos[vdss])
-let sink_on_mv = 1000 * (@n.xshifter_on.xsink.nsg13_lv_nmos[vds] - @n.xshifter_on.xsink.nsg13_lv_nmos[vdss])
-let sink_off_mv = 1000 * (@n.xshifter_off.xsink.nsg13_lv_nmos[vds] - @n.xshifter_off.xsink.nsg13_lv_nmos[vdss])
-let steering = @n.xupper_on.nsg13_lv_nmos[ids] / @n.xtail.nsg13_lv_nmos[ids]
-print shift_v lower_swing_v supply_on_ua supply_off_ua tail_mv lower_on_mv sink_on_mv sink_off_mv steering
+let supply_ua = 1e6 * (i(v.xdata.vsense_on) + i(v.xdata.vsense_off))
+let pin_na = 1e9 * i(v.xdata.vsense_pin)
+let tail_ua = 1e6 * @n.xdata.xtail.nsg13_lv_nmos[ids]
+let vn_v = v(VN)
+let tail_mv = 1000 * (@n.xdata.xtail.nsg13_lv_nmos[vds] - @n.xdata.xtail.nsg13_lv_nmos[vdss])
+let lower_on_mv = 1000 * (@n.xdata.xlower_on.nsg13_lv_nmos[vds] - @n.xdata.xlower_on.nsg13_lv_nmos[vdss])
+let steering = @n.xdata.xupper_on.nsg13_lv_nmos[ids] / @n.xdata.xtail.nsg13_lv_nmos[ids]
+@SINKS@
+print shift_v lower_swing_v supply_ua pin_na tail_ua vn_v tail_mv lower_on_mv steering
 
 * 2 ps steps at most, so the 15 mV band is crossed between close samples
 tran 1p 74.5n 0 2p
@@ -101,5 +91,28 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata settle.txt v(A) v(lower_on) v(lower_off)
+
+* charge into a shifter's input, and into an upper-pair gate, over the
+* first falling edge and the bit after it
+let pin_current = i(v.xdata.vsense_pin)
+let plain_current = i(v.xplain.vsense_pin)
+meas tran pin_charge integ pin_current from=1.99n to=2.49n
+meas tran plain_charge integ plain_current from=1.99n to=2.49n
+meas tran input_high max v(A)
+meas tran input_low min v(A)
+let pin_ff = 1e15 * abs(pin_charge) / (input_high - input_low)
+let plain_ff = 1e15 * abs(plain_charge) / (input_high - input_low)
+print pin_ff plain_ff
+
+* amplitude of each shifted clock over its last ten cycles
+let fast = v(fast_on) - v(fast_off)
+let slow = v(slow_on) - v(slow_off)
+meas tran fast_high max fast from=72.2778n to=74.5n
+meas tran fast_low min fast from=72.2778n to=74.5n
+meas tran slow_high max slow from=71.1667n to=74.5n
+meas tran slow_low min slow from=71.1667n to=74.5n
+let clock_fast_mv = 1000 * (fast_high - fast_low) / 2
+let clock_slow_mv = 1000 * (slow_high - slow_low) / 2
+print clock_fast_mv clock_slow_mv
 .endc
 .end

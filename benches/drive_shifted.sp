@@ -4,8 +4,8 @@
 
 * the library shifter, as mcml::shifter_devices S IN OUT gives it
 .subckt shifter IN OUT VDD VSS VN
-XMSF VDD IN OUT VSS sg13_lv_nmos w=6u l=1u ng=4 m=1
-XMSK OUT VN VSS VSS sg13_lv_nmos w=2.4u l=1u ng=1 m=1
+XMSF VDD IN OUT VSS sg13_lv_nmos w=192u l=1u ng=32 m=1
+XMSK OUT VN VSS VSS sg13_lv_nmos w=19.2u l=1u ng=8 m=1
 .ends shifter
 
 * lower pair of a two-level cell on shifted inputs, upper pair held ON
@@ -20,18 +20,18 @@ xpair_lower CS LOWER NT VSS sg13_lv_nmos w=12u l=0.26u ng=6 m=1
 xpair_lower_n Y LOWER_N NT VSS sg13_lv_nmos w=12u l=0.26u ng=6 m=1
 xtail NT VN VSS VSS sg13_lv_nmos w=12u l=1u ng=4 m=1
 
-xrln1 Y_N LN_1 VDD rppd w=0.5u l=2.95u b=0 m=1
-xrln2 LN_1 LN_2 VDD rppd w=0.5u l=2.95u b=0 m=1
-xrln3 LN_2 LN_3 VDD rppd w=0.5u l=2.95u b=0 m=1
-xrln4 LN_3 LN_4 VDD rppd w=0.5u l=2.95u b=0 m=1
-xrln5 LN_4 LN_5 VDD rppd w=0.5u l=2.95u b=0 m=1
-xrln6 LN_5 VDD VDD rppd w=0.5u l=2.95u b=0 m=1
-xrlp1 Y LP_1 VDD rppd w=0.5u l=2.95u b=0 m=1
-xrlp2 LP_1 LP_2 VDD rppd w=0.5u l=2.95u b=0 m=1
-xrlp3 LP_2 LP_3 VDD rppd w=0.5u l=2.95u b=0 m=1
-xrlp4 LP_3 LP_4 VDD rppd w=0.5u l=2.95u b=0 m=1
-xrlp5 LP_4 LP_5 VDD rppd w=0.5u l=2.95u b=0 m=1
-xrlp6 LP_5 VDD VDD rppd w=0.5u l=2.95u b=0 m=1
+xrln1 Y_N LN_1 VDD rppd w=0.5u l=3u b=0 m=1
+xrln2 LN_1 LN_2 VDD rppd w=0.5u l=3u b=0 m=1
+xrln3 LN_2 LN_3 VDD rppd w=0.5u l=3u b=0 m=1
+xrln4 LN_3 LN_4 VDD rppd w=0.5u l=3u b=0 m=1
+xrln5 LN_4 LN_5 VDD rppd w=0.5u l=3u b=0 m=1
+xrln6 LN_5 VDD VDD rppd w=0.5u l=3u b=0 m=1
+xrlp1 Y LP_1 VDD rppd w=0.5u l=3u b=0 m=1
+xrlp2 LP_1 LP_2 VDD rppd w=0.5u l=3u b=0 m=1
+xrlp3 LP_2 LP_3 VDD rppd w=0.5u l=3u b=0 m=1
+xrlp4 LP_3 LP_4 VDD rppd w=0.5u l=3u b=0 m=1
+xrlp5 LP_4 LP_5 VDD rppd w=0.5u l=3u b=0 m=1
+xrlp6 LP_5 VDD VDD rppd w=0.5u l=3u b=0 m=1
 .ends stack
 
 vdd VDD 0 {vdd}
@@ -42,19 +42,21 @@ ban A_N 0 v = v(VDD) - {swing} * (1 - v(state))
 xdut A A_N Y Y_N VDD VSS VN mcml_buf_1
 
 * Each stack hangs on the driver through a pair of links that the control
-* section sets to 1 ohm (driven) or 1 Tohm (open). An open stack's inputs
+* section sets to 1 ohm (driven) or 1 Gohm (open). An open stack's inputs
 * still follow the driver, so it solves, but it takes no current from it.
-rlink1 Y in1 1e12
-rlink_n1 Y_N in_n1 1e12
+* With 1 Tohm the open stacks were tied so weakly that the operating point
+* failed at ss, -40 C.
+rlink1 Y in1 1e9
+rlink_n1 Y_N in_n1 1e9
 xstack1 in1 in_n1 VDD VSS VN stack
-rlink2 Y in2 1e12
-rlink_n2 Y_N in_n2 1e12
+rlink2 Y in2 1e9
+rlink_n2 Y_N in_n2 1e9
 xstack2 in2 in_n2 VDD VSS VN stack
-rlink3 Y in3 1e12
-rlink_n3 Y_N in_n3 1e12
+rlink3 Y in3 1e9
+rlink_n3 Y_N in_n3 1e9
 xstack3 in3 in_n3 VDD VSS VN stack
-rlink4 Y in4 1e12
-rlink_n4 Y_N in_n4 1e12
+rlink4 Y in4 1e9
+rlink_n4 Y_N in_n4 1e9
 xstack4 in4 in_n4 VDD VSS VN stack
 
 .control
@@ -75,8 +77,8 @@ while state lt 2
         alter rlink$stack = 1
         alter rlink_n$stack = 1
       else
-        alter rlink$stack = 1e12
-        alter rlink_n$stack = 1e12
+        alter rlink$stack = 1e9
+        alter rlink_n$stack = 1e9
       end
     end
     op

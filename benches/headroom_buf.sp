@@ -21,9 +21,9 @@ xseries cs_copy sh_copy nt_copy VSS sg13_lv_nmos w=12u l=0.26u ng=8 m=1
 xpair_a yn_copy A cs_copy VSS sg13_lv_nmos w=12u l=0.26u ng=6 m=1
 xpair_an y_copy A_N cs_copy VSS sg13_lv_nmos w=12u l=0.26u ng=6 m=1
 
-* shifter of the series gate
-xfollower VDD VDD sh_copy VSS sg13_lv_nmos w=6u l=1u ng=4 m=1
-xsink sh_copy vn_copy VSS VSS sg13_lv_nmos w=2.4u l=1u ng=1 m=1
+* tied copy of the shifter on the series gate
+xfollower VDD VDD sh_copy VSS sg13_lv_nmos w=10.16u l=1u ng=8 m=1
+xsink sh_copy vn_copy VSS VSS sg13_lv_nmos w=0.6u l=1u ng=1 m=1
 
 .control
 * A high with the A device on, then A low with the A_N device on

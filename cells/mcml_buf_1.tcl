@@ -1,7 +1,7 @@
 # mcml_buf_1: Y = A, one level over an always-on series device
 
 namespace eval mcml_buf_1 {
-    variable sites 28
+    variable sites 40
     variable needs {pair series tail}
 }
 
@@ -21,12 +21,13 @@ proc mcml_buf_1::sizes {} {
     variable needs
     set sizes [mcml::sizes::read [file join $::mcml::root sizes mcml_buf_1.tcl] $needs]
     mcml::sizes::check_tail $sizes [mcml::library]
+    mcml::sizes::check_lower $sizes series [mcml::library]
     return $sizes
 }
 
 # The schematic: the pair steers the tail current through the series
-# device, whose gate sits at the library's shifted level, so that the tail
-# sees the same stack as in a two-level cell.
+# device, whose gate sits at the library's shifted level from the tied copy
+# of the shifter, so that the tail sees the same stack as in a two-level cell.
 proc mcml_buf_1::devices {} {
     set sizes [sizes]
     set device [dict get $sizes devices]
@@ -37,7 +38,7 @@ proc mcml_buf_1::devices {} {
         [mcml::mos MS   sg13_lv_nmos CS  SH  NT  VSS [dict get $device series]] \
         [mcml::mos MT   sg13_lv_nmos NT  VN  VSS VSS [dict get $device tail]] \
     ]
-    lappend list {*}[mcml::shifter_devices S VDD SH]
+    lappend list {*}[mcml::shifter_devices S VDD SH tied]
     lappend list {*}[mcml::load_chain LN Y_N VDD VDD $load]
     lappend list {*}[mcml::load_chain LP Y VDD VDD $load]
     return $list
@@ -51,7 +52,7 @@ proc mcml_buf_1::layout {} {
     set height [mcml::frame height]
     set track [mcml::frame track_pitch]
     set ntap [mcml::frame ntap_bottom]
-    set shifter_size [dict get [mcml::library] shifter]
+    set shifter_size [dict get [mcml::library] tied]
 
     # rows: the tail row on the VN bar, then the follower and series device
     set tail_w [dict get $device tail w]

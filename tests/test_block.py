@@ -251,6 +251,13 @@ foreach name {u0 u1 u2 u3} {
 """
 
 
+def cell_width():
+    """The buffer's width in database units (nm), from its committed LEF."""
+    found = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+\S+\s*;", (ROOT / "lef" / "mcml_buf_1.lef").read_text(), re.M)
+    assert found, "lef/mcml_buf_1.lef has no SIZE"
+    return round(float(found[1]) * 1000)
+
+
 @pytest.mark.parametrize("gap", [0, 1, 2, 3, 10])
 def test_every_gap_is_closed(openroad, gap):
     body = f"""
@@ -260,7 +267,8 @@ puts "RESULT moved [close_gaps $block 480]"
     code, result, stderr = openroad(positions(body))
     assert code == 0, stderr
     assert result[0] == f"moved {0 if gap == 0 else 1}"
-    assert result[1:] == ["u0 0", "u1 13440", "u2 0", "u3 13440"]
+    width = cell_width()
+    assert result[1:] == ["u0 0", f"u1 {width}", "u2 0", f"u3 {width}"]
 
 
 def test_a_row_keeps_its_first_cell_and_closes_up_behind_it(openroad):
@@ -272,7 +280,8 @@ puts "RESULT moved [close_gaps $block 480]"
 """
     code, result, stderr = openroad(positions(body))
     assert code == 0, stderr
-    assert result == ["moved 2", "u0 480", "u1 13920", "u2 0", "u3 13440"]
+    width = cell_width()
+    assert result == ["moved 2", "u0 480", f"u1 {width + 480}", "u2 0", f"u3 {width}"]
 
 
 def test_a_cell_on_no_row_is_an_error(openroad):

@@ -26,7 +26,7 @@ FIGURES = {
 }
 
 # probe copies in each deck, by the device name of the cell's sizes or of
-# the library's shifter
+# the library's tied copy of the shifter
 PROBES = {
     "swing_buf": {"pair"},
     "headroom_buf": {"tail", "series", "pair", "follower", "sink"},
@@ -34,7 +34,7 @@ PROBES = {
 }
 
 DEVICE = re.compile(r"^device\s+(\w+)\s+nf\s+(\S+)\s+w\s+(\S+)\s+l\s+(\S+)\s*$", re.M)
-SHIFTER_PART = re.compile(r"^shifter\s+(\w+)\s+nf\s+(\S+)\s+w\s+(\S+)\s+l\s+(\S+)\s*$", re.M)
+TIED_PART = re.compile(r"^tied\s+(\w+)\s+nf\s+(\S+)\s+w\s+(\S+)\s+l\s+(\S+)\s*$", re.M)
 PROBE = re.compile(r"^x([a-z]+)\w*\s+(?:\S+\s+){4}sg13_lv_[np]mos\s+(.*)$", re.M)
 SHIFTER_BLOCK = re.compile(r"^\.subckt\s+shifter\s+(.*?)\n(.*?)^\.ends\b", re.M | re.S | re.I)
 
@@ -139,7 +139,7 @@ def test_probe_copies_match_own_devices(tmp_path):
 
 # The shifters present only gates to the driver, so four of them leave its
 # levels where they were; the fault takes DC current from the pin instead.
-FOLLOWER = "XMSF VDD IN OUT VSS sg13_lv_nmos w=6u l=1u ng=4 m=1\n"
+FOLLOWER = "XMSF VDD IN OUT VSS sg13_lv_nmos w=192u l=1u ng=32 m=1\n"
 
 
 def drive_deck(tmp_path, line):
@@ -164,7 +164,7 @@ def test_drive_at_cold_slow(tmp_path):
 
 
 def test_drive_of_planted_follower_fault(tmp_path):
-    deck = drive_deck(tmp_path, "RMSF IN OUT 20k\n")
+    deck = drive_deck(tmp_path, "RMSF IN OUT 7.5k\n")
     values = drive_at_cold_slow(deck, tmp_path / "run")
     assert values["level_drop_mv"] > 10
 
@@ -198,7 +198,7 @@ def test_decks_drive_the_library_swing():
 
 def probe_mismatches(deck_text, sizes_text, library_text):
     sizes = {name: (int(nf), float(w), float(l))
-             for name, nf, w, l in DEVICE.findall(sizes_text) + SHIFTER_PART.findall(library_text)}
+             for name, nf, w, l in DEVICE.findall(sizes_text) + TIED_PART.findall(library_text)}
     mismatches = []
     for device, parameters in PROBE.findall(SHIFTER_BLOCK.sub("", deck_text)):
         given = dict(re.findall(r"(\w+)=(\S+)", parameters))
@@ -221,8 +221,8 @@ def test_probe_sizes_follow_sizes_file(deck):
 @pytest.mark.parametrize("path, old, new, device", [
     (SIZES, "device tail   nf 4 w 3.0 l 1.0", "device tail   nf 2 w 6.0 l 1.0", "tail"),
     (SIZES, "device pair   nf 6 w 2.0 l 0.26", "device pair   nf 6 w 2.5 l 0.26", "pair"),
-    (LIBRARY, "shifter sink     nf 1 w 2.4 l 1.0", "shifter sink     nf 2 w 1.2 l 1.0", "sink"),
-    (LIBRARY, "shifter follower nf 4 w 1.5 l 1.0", "shifter follower nf 4 w 1.5 l 0.5", "follower"),
+    (LIBRARY, "tied sink     nf 1 w 0.6 l 1.0", "tied sink     nf 2 w 0.3 l 1.0", "sink"),
+    (LIBRARY, "tied follower nf 8 w 1.27 l 1.0", "tied follower nf 8 w 1.27 l 0.5", "follower"),
 ])
 def test_resize_without_bench_update_fails(path, old, new, device):
     files = {SIZES: SIZES.read_text(), LIBRARY: LIBRARY.read_text()}
@@ -253,9 +253,9 @@ def test_drive_shifter_is_the_library_shifter(tcl):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("shifter follower nf 4 w 1.5 l 1.0", "shifter follower nf 2 w 3.0 l 1.0"),
-    ("shifter follower nf 4 w 1.5 l 1.0", "shifter follower nf 4 w 1.5 l 0.5"),
-    ("shifter sink     nf 1 w 2.4 l 1.0", "shifter sink     nf 1 w 3.0 l 1.0"),
+    ("shifter follower nf 32 w 6.0 l 1.0", "shifter follower nf 16 w 12.0 l 1.0"),
+    ("shifter follower nf 32 w 6.0 l 1.0", "shifter follower nf 32 w 6.0 l 0.5"),
+    ("shifter sink     nf 8 w 2.4 l 1.0", "shifter sink     nf 8 w 3.0 l 1.0"),
 ])
 def test_library_shifter_change_without_bench_update_fails(tcl, tmp_path, old, new):
     text = LIBRARY.read_text()

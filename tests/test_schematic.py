@@ -57,8 +57,8 @@ def test_expected_cdl_devices():
     for pair in ("XMA", "XMAN"):
         assert (mos[pair]["w"], mos[pair]["l"], mos[pair]["ng"]) == ("12u", "0.26u", "6")
     assert (mos["XMT"]["w"], mos["XMT"]["l"], mos["XMT"]["ng"]) == ("12u", "1u", "4")
-    assert (mos["XMSF"]["w"], mos["XMSF"]["l"], mos["XMSF"]["ng"]) == ("6u", "1u", "4")
-    assert (mos["XMSK"]["w"], mos["XMSK"]["l"]) == ("2.4u", "1u")
+    assert (mos["XMSF"]["w"], mos["XMSF"]["l"], mos["XMSF"]["ng"]) == ("10.16u", "1u", "8")
+    assert (mos["XMSK"]["w"], mos["XMSK"]["l"]) == ("0.6u", "1u")
 
 
 def test_good_device_list_passes(schematic):

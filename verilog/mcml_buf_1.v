@@ -11,10 +11,10 @@ module mcml_buf_1 (A, A_N, Y, Y_N);
   assign Y_N = valid ? ~(A) : 1'bx;
 
   specify
-    (A => Y) = (0.310, 0.305);
-    (A_N => Y) = (0.310, 0.305);
-    (A => Y_N) = (0.305, 0.310);
-    (A_N => Y_N) = (0.305, 0.310);
+    (A => Y) = (0.272, 0.268);
+    (A_N => Y) = (0.272, 0.268);
+    (A => Y_N) = (0.268, 0.272);
+    (A_N => Y_N) = (0.268, 0.272);
   endspecify
 endmodule
 `endcelldefine

@@ -5,13 +5,15 @@ The Liberty and Verilog views of every drawn cell come from our own ngspice runs
 ``make views`` extracts each cell and then runs ``tclsh scripts/characterise.tcl . signoff/sg13g2_mcml.toml build``, which writes ``build/lib/sg13g2_mcml_CORNER.lib`` for each corner of the locked specification and ``build/verilog/CELL.v``.
 ``make commit-views`` copies them to ``lib/`` and ``verilog/``, and the sign-off's ``rebuilt`` check compares the committed copies with a fresh build.
 Since signoff times every arc on one wire and our tables are timed at the differential crossing, signoff cannot check the delays, so a second program of our own checks them against single edges at a fine time step (see Accuracy below).
+The figures below were measured on mcml_buf_1 as it stood at commit 24d2c6b (28 sites, VN from the first stand-in, a diode-connected tail copy fed by 50 µA).
+The buffer has since been rebuilt with the shifter of the level-shift study and VN from the replica stand-in (``doc/stack.rst``), and its committed Liberty comes from the same method on the rebuilt cell; ``test_tables_agree_with_single_edges`` checks it at three points of every corner.
 
 How a cell is measured
 ----------------------
 
 Each input pair is driven by complementary straight ramps between VDD − ΔV and VDD, with ΔV the library swing of ``sizes/library.tcl`` (0.30 V).
 The table index is the 20% to 80% time of one input wire, so a ramp lasts slew/0.6.
-Both wires of the output pair carry the table's load, and VN comes from the stand-in fixture of the sign-off configuration, on a supply of its own.
+Both wires of the output pair carry the table's load, and VN comes from the stand-in for mcml_bias of the sign-off configuration (``benches/vn_standin.sp``), on a supply of its own.
 
 Delay runs from the crossing of the input pair to the crossing of the output pair, since that is where the next MCML stage switches.
 Transition is the 20% to 80% time of one output wire, as a share of that wire's own settled swing.
@@ -217,7 +219,7 @@ Delays and transitions are at 100 ps and 25 fF, A rising for the rise columns.
      - −29.0 / −29.4
      - −43.3 / −43.9
 
-The leakage is the static power of the cell, so it follows the stand-in fixture's tail current (21.0 to 32.3 µA over the corners and temperatures, ``headroom_buf``) until mcml_bias replaces it.
+The leakage is the static power of the cell, so it follows the stand-in's tail current until mcml_bias replaces it (21.0 to 32.3 µA over the corners and temperatures with the first stand-in, ``headroom_buf``).
 
 The sign-off's own checks of these views (``signoff run signoff/sg13g2_mcml.toml``) pass ``logic`` at every corner and ``liberty``, and in ``arcs`` the pin capacitances, the leakage states, the energies and every slew.
 Of its 80 delay items, 28 miss the 5% or 2 ps that ``arcs`` allows, for the reason below, and stand on ``signoff/pending`` with a reason that begins with ``tool:``.

@@ -2,17 +2,17 @@ Design review
 =============
 
 The plan was reviewed once before any design work (findings R1 to R10), and a second reading of the plan and the specification found four more cases (C1 to C4).
-The review of the first frame and cell found D1 to D3, a later reading E1 to E6, the review of the stack study's choice F1 to F5, and the review of the plan's change after it G1 to G5.
+The review of the first frame and cell found D1 to D3, a later reading E1 to E6, the review of the stack study's choice F1 to F5, the review of the plan's change after it G1 to G5, and two probes beside that review H1 to H3.
 This table keeps each finding with the case that fails, how bad it is, what was done about it, and the test or run that covers it.
 A finding that nothing covers yet names its row on ``signoff/pending``.
 
 Runs named below:
 
 * ``signoff run signoff/sg13g2_mcml.toml``, the whole sign-off, on the committed sources.
-* ``scripts/run_deck.sh benches/study/headroom_cold.sp``, the schematic of mcml_buf_1 (``cdl/mcml_buf_1.cdl``) at ss, 1.08 V, with worst-case resistors and the stand-in VN fixture, at −40, 25 and 125 °C.
+* ``scripts/run_deck.sh benches/study/headroom_cold.sp``, the schematic of mcml_buf_1 (``cdl/mcml_buf_1.cdl``) at ss, 1.08 V, with worst-case resistors and VN from the stand-in for mcml_bias, at −40, 25 and 125 °C.
 * ``scripts/run_deck.sh benches/study/headroom_replica.sp``, the same with VN set at each temperature for a swing of exactly 0.35 V, as mcml_bias is to hold it.
 * ``scripts/run_deck.sh benches/study/follower_settle.sp``, the buffer's follower alone at ss, 1.08 V, driving one series-device gate, at the buffer's sink current (1.8 µA) and at 0.45·I_S (22.5 µA).
-* ``python3 scripts/stack_study.py windows`` and ``python3 scripts/stack_study.py shifters``, the stack study (``doc/stack.rst``).
+* ``python3 scripts/stack_study.py windows``, ``shifters``, ``tied``, ``standin`` and ``stage``, the stack study at held current (``doc/stack.rst``).
 
 The figures of C1 and D1 to D3 came from the first three decks on the buffer before the stack study (commit 9c5e144), with its follower and a 0.35 V swing; the decks now read the redrawn buffer and give other numbers.
 
@@ -52,7 +52,7 @@ Findings of the plan's review
      - The upper ON device sits near V_DSAT whatever the sizing, and the shift window of 0.15 to 0.45 V was wrong.
      - blocks the library
      - The 50 mV rule holds for the tail, shifter and lower pair; the window is 0.25 to 0.40 V; the follower runs at low density.
-     - ``scripts/stack_study.py windows`` measures the window at every corner from −40 to 125 °C: 280 to 425 mV at ΔV = 0.30 V and 2 to 4 µA/µm (``doc/stack.rst``), and the library's shifter is built and used by mcml_buf_1; it misses the settling rule and, at held current, the cold tail: ``unbuilt:review:R5``, ``unmet:study:shifter_settling``, ``unmet:review:F1``
+     - ``scripts/stack_study.py windows`` measures the window at held current at every corner from −40 to 125 °C (195 to 405 mV for an upper pair at 0.5 µA/µm over a lower pair at 2.5 µA/µm, ``doc/stack.rst``), and the library shifter holds every row of that stack; the buffer's provisional pair at 2.5 µA/µm leaves its series device 23.5 mV at fast, 1.32 V, 125 °C: ``sg13g2_mcml:spec:headroom_buf_series_margin``, ``unbuilt:review:R5``
    * - R6
      - The block listed cells drawn last, so it could not link while only the first four existed.
      - blocks the library
@@ -95,7 +95,7 @@ Cases from the second reading
      - Tail headroom is judged only at 125 °C, but slow silicon that is cooler has less of it, since the shift and the series device's V_GS grow as it cools. The study run confirms it for mcml_buf_1 at its provisional sizes: tail V_DS − V_DSAT is 50.2 mV at 125 °C, 2.2 mV at 25 °C and −28.2 mV at −40 °C (triode), and the swing falls from 0.357 to 0.298 V, while the series device keeps 98 to 279 mV more than it needs.
      - wrong results
      - The locked corners cannot change here, so the configuration adds five headroom rows at 50 mV that hold at −40, 25 and 125 °C at each corner. The circuit fix (a shift that does not grow as it cools, or a taller tail budget) belongs to the sizing and bias work.
-     - the redrawn buffer's tail keeps 34.1, 61.0 and 106.0 mV at ss, 1.08 V and −40, 25 and 125 °C (``headroom_buf``, whole sign-off), so the cold row is still open: ``sg13g2_mcml:spec:headroom_buf_tail_margin``, the four AND2 and latch rows, ``unbuilt:review:C1``
+     - the rebuilt buffer's tail keeps 65.7, 110.4 and 185.8 mV at ss, 1.08 V and −40, 25 and 125 °C with VN from the replica stand-in (``headroom_buf``, whole sign-off), and the tail rows pass at every corner and temperature; the AND2 and latch rows wait for their cells
    * - C2
      - The sizing loop would pick ΔV per cell, so a buffer sized at 0.35 V driving a latch sized at 0.45 V leaves about 0.23 of the latch's swing as margin, and no check simulates the pair of cells.
      - wrong results
@@ -132,17 +132,17 @@ The project's study decks above repeat its figures.
      - The follower's shift falls by about 0.75 mV/K, from 0.453 V at −40 °C to 0.329 V at 125 °C, so at ss the tail and the series device cannot both keep 50 mV above V_DSAT over temperature at the provisional sizes. With VN set for a 0.35 V swing the tail has −50.6, −8.0 and 53.8 mV at −40, 25 and 125 °C, while the series device has 276, 210 and 99 mV (``headroom_replica.sp``). Straight-line estimates put the shift that serves both between 0.28 and 0.33 V over the whole range, narrower than the plan's 0.25 to 0.40 V. In the review's own resizing runs, which are not kept in the project, only a tail four times as wide reached 50 mV at both ends, with no margin.
      - blocks the library
      - A study of the level shift over temperature before AND2 and the latch are drawn, aiming at 70 mV of schematic margin so that extraction cannot take it all. The cold rows stay.
-     - the stack study found the window and chose the shifter (``doc/stack.rst``); the redrawn buffer's series device keeps 96.5 mV or more and its tail 34.1 mV at ss, −40 °C, so it is still open: ``unbuilt:review:D1``, the headroom rows of C1, ``unmet:review:F1``
+     - the level-shift study at held current chose a shifter that holds the tail and lower rows of the rule-sized stack at every condition (``doc/stack.rst``), and the rebuilt buffer's tail keeps 65.7 mV at ss, −40 °C (whole sign-off); its series device keeps 23.5 mV at fast, 125 °C because its pair is still at the provisional 2.5 µA/µm: ``sg13g2_mcml:spec:headroom_buf_series_margin``
    * - D2
      - The stand-in fixture's diode copy of the tail runs at V_DS = VN, about 0.42 to 0.46 V, while the cell's tail runs at 0.11 to 0.28 V, so the tail carries 39.9, 43.6 and 47.3 µA at −40, 25 and 125 °C at ss rather than 50 µA (``headroom_cold.sp``). The fixture's swings of 0.298 to 0.357 V are the fixture's, and it hides the worst headroom: with the swing held at 0.35 V the cold tail falls from −28.2 to −50.6 mV.
      - wrong results
      - Judge headroom and swing with VN held for the library swing (as ``headroom_replica.sp`` does), report the tail current as measured, and replace the stand-in by mcml_bias.
-     - still open: ``unbuilt:review:D2``, ``unbuilt:cell:mcml_bias``
+     - every bench takes VN from the replica stand-in, which holds the swing at 0.30 V (``benches/vn_standin.sp``); ``tests/test_standin.py`` checks the tail current against 0.30 V over the load's resistance at ss, −40 °C within 1% and shows that the diode fixture misses it by more than 10%; the stand-in stays until mcml_bias passes: ``unbuilt:cell:mcml_bias``
    * - D3
      - The buffer's follower is a DC bias, too slow to be the shifter of a lower-level input. At its 1.8 µA sink it takes 1.7, 1.9 and 2.5 ns to make 90% of its fall into one 8 µm gate; at 22.5 µA it takes 0.14 to 0.18 ns, but its shift grows to 0.528, 0.495 and 0.440 V (``follower_settle.sp``), which puts the buffer's tail in triode. So either the two-level cells copy the buffer's follower and are too slow, or the buffer stops copying their stack and one VN no longer gives every cell the same current.
      - blocks the library
      - Define the shifter once for the library (widths, length, sink ratio) in the same study as D1, including the latch's clock edge rate, and let the buffer's series gate come from that shifter. Add a bench that compares the tail currents of the buffer and AND2 at one VN.
-     - the shifter is defined once in ``sizes/library.tcl`` and drawn by ``mcml::shifter``, and the buffer's series gate comes from it (lvs, whole sign-off); it still takes 0.74 to 1.73 ns to settle (``scripts/stack_study.py shifters``): ``unbuilt:review:D3``, ``unmet:study:shifter_settling``
+     - the shifter is defined once in ``sizes/library.tcl`` and drawn in the buffer as its tied copy (lvs, whole sign-off), and the chosen shifter settles within one stage delay at every condition (``scripts/stack_study.py shifters``); the bench comparing the tail currents of the buffer and AND2 waits for AND2: ``unbuilt:review:D3``
 
 Later reading
 -------------
@@ -163,12 +163,12 @@ E2 and E4 belong to the stack study and E6 to the characteriser; E1, E3 and E5 b
      - An I·R shifter fed from the input pin draws its DC current through the driver's load. At fan-out 1 the driver's levels fall about 150 mV, and with a speed-up capacitor the last 0.1·ΔV of an edge creeps in over about 12 ns.
      - wrong results
      - No input pin takes DC current, so a shifter presents only gates. The shifter must settle within 5% of ΔV within one stage delay, also after 64 equal bits. A bench drives one and four shifted inputs from an extracted buffer.
-     - ``drive_shifted`` (extracted mcml_buf_1 driving one and four stacks through the library's shifter, every corner, whole sign-off) bounds the fall of either driver level at 1 mV, and ``tests/test_dc_benches.py`` plants a shifter that takes its current through a 20 kΩ resistor from the pin, which the bench shows as a drop of more than 10 mV. Settling is measured by ``scripts/stack_study.py shifters`` and missed by every candidate: ``unmet:study:shifter_settling``
+     - ``drive_shifted`` (extracted mcml_buf_1 driving one and four stacks through the library's shifter, every corner, whole sign-off) bounds the fall of either driver level at 1 mV and measures 0.2 µV at most, and ``tests/test_dc_benches.py`` plants a shifter that takes its current through 7.5 kΩ from the pin, which the bench shows as a drop of more than 10 mV. Settling is measured by ``scripts/stack_study.py shifters``, and the chosen shifter settles within one stage delay after one and after 64 equal bits (``doc/stack.rst``)
    * - E4
      - With one VN per domain the replica fixes the tail's current density, so a cell's tail width is not a free knob: a wider AND2 tail carries more current (75 µA instead of 50 µA, a 0.45 V swing).
      - wrong results
      - Tail density and length are library values set by the stack study, and a cell's tail width is I_S over that density.
-     - ``sizes/library.tcl`` gives 2.5 µA/µm at L = 1 µm (``doc/stack.rst``), the stand-in fixture runs at that density, and ``mcml::sizes::check_tail`` refuses a cell whose tail is more than 1% off I_S over the density or of another length (``tests/test_sizes.py``, cases just past 1% both ways). The sizing loop that must keep to it is not built: ``unbuilt:sizing:mcml_buf_1``
+     - ``sizes/library.tcl`` gives 2.5 µA/µm at L = 1 µm (``doc/stack.rst``), the replica stand-in holds its 12 µm tail at ΔV/R, and ``mcml::sizes::check_tail`` refuses a cell whose tail is more than 1% off I_S over the density or of another length (``tests/test_sizes.py``, cases just past 1% both ways); the lower density is a library value too (``check_lower``). The sizing loop that must keep to them is not built: ``unbuilt:sizing:mcml_buf_1``
    * - E6
      - Four corners double the characterisation. A fixed 5 ns window at a 1 ps step took 1.2 s of ngspice per grid point of the extracted buffer, so 16 cells need about 130 core-minutes, over an hour on 2 cores.
      - blocks CI on small machines
@@ -194,7 +194,7 @@ It reported five findings.
      - With the tail current held at 30 µA, the tail of a stack on S4 keeps only 5 to 18 mV at ss, 1.08 V, −40 °C for pair densities of 2 to 3 µA/µm (9 mV at 2.5), and −15 mV at 4. The window at held current is about 268 to 415 mV, while S4's shift spreads from 311 to 456 mV, so no follower fits it with margin. The study's 71 mV comes from the stand-in fixture, whose tail carries less current cold (F4).
      - blocks the library
      - A shift whose spread lies well inside the window, for example an I·R shift with its current from the replica whose sink keeps headroom at the low input level (S2 fails there only through its sink), and windows quoted at held I_S.
-     - open: ``unmet:review:F1``. The extracted buffer's own rows at the stand-in VN are judged by ``headroom_buf`` (whole sign-off)
+     - ``scripts/stack_study.py shifters`` measures every candidate at held current and chose one whose shift stays inside the window at every condition: at the rule-sized stack the tail keeps 64 mV and the lower ON device 80 mV at worst; the rebuilt buffer's tail keeps 65.7 mV at ss, −40 °C (whole sign-off)
    * - F2
      - The buffer's gain at 125 °C is 2.07 to 2.15 at 2.5 µA/µm and 1.90 to 1.95 at 4 µA/µm, so NM at ss, 125 °C is 0.35·ΔV and 0.31·ΔV; A_v reaches 2.4 at ΔV = 0.30 V only near 0.5 µA/µm (60 µm per side). At ΔV = 0.35 V and 2.5 µA/µm it reaches 2.43.
      - blocks the library
@@ -204,23 +204,23 @@ It reported five findings.
      - A divider of two latches at L = 0.26 µm with one S4 per clock wire sees ±165 mV of shifted clock at 0.5 GHz and ±81 mV at 4.5 GHz at ss, 125 °C, and divides up to 0.75 GHz against 1.0 GHz with an ideal shift. Its 6 µA sink slews the falling edge.
      - blocks the divider
      - Size the sink for slew (C·ΔV over a stage delay, tens of µA per wire) or feed the edge forward, and state the current.
-     - open: ``unmet:study:shifter_settling``, ``sg13g2_mcml:spec:toggle``
+     - the chosen shifter (SW48 of ``doc/stack.rst``, a 48 µA sink under a 192/1 µm follower) settles within one stage delay at every condition and passes ±232 mV of a 4.5 GHz clock at worst, at 111 µA and about 300 fF of pin load per input pair; the divider is not drawn: ``sg13g2_mcml:spec:toggle``, ``unmet:study:shifter_pin_load``
    * - F4
      - The stand-in's ideal 50 µA into the 20 µm diode gives the tail 20.4 µA at ss, −40 °C and 31.4 µA at ff, 125 °C, because the tail sits at V_DS of 0.1 to 0.6 V and the diode at its V_GS. Every bench before mcml_bias sees swings of 0.20 to 0.31 V, and headroom about 40 mV better than at 30 µA.
      - wrong results
      - A stand-in that holds I_S (a replica stack with an ideal amplifier), and the windows rerun with it.
-     - open: ``unbuilt:review:D2``, ``unbuilt:cell:mcml_bias``
+     - the replica stand-in (``benches/vn_standin.sp``) holds the swing, so the tail carries ΔV/R (27.2 to 33.2 µA over the conditions); ``tests/test_standin.py`` compares it with a second simulation of the load, and ``scripts/stack_study.py standin`` shows one operating point at every condition
    * - F5
      - The buffer spends 6 µA (20% of I_S) on a static gate level, where a quarter-width follower and sink give the same shift for 1.5 µA. Two-level cells add about 12 µA (40%) for their two shifters. The frame is 44 tracks tall where the plan estimated 27 to 35.
      - cost
      - Scale the buffer's shifter down, and state the frame's height against the estimate in the frame study.
-     - open: ``unmet:review:F5``, ``unbuilt:study:frame``
+     - the buffer's tied copy of the shifter is scaled to 1.4 to 1.7 µA, the least current whose shift stays within 5 mV of the library shifter's (``scripts/stack_study.py tied``); its follower's narrow fingers need 8 of them, and the buffer grew from 28 to 40 sites to hold them (``doc/stack.rst``). The frame's height is for the frame study: ``unbuilt:study:frame``
 
 Review of the change after the stack study
 ------------------------------------------
 
 The plan changed in five places after the stack study (the faster family's terms, the level-shift study, the sizing loop's variables, the tables' accuracy, a stand-in that holds the swing), and one fresh reviewer found G1 to G5.
-G4 belongs to the characteriser and enters here; G1, G2, G3 and G5 belong to the level-shift study and enter with it.
+G4 belongs to the characteriser; G1, G2, G3 and G5 belong to the level-shift study.
 
 .. list-table::
    :header-rows: 1
@@ -231,8 +231,49 @@ G4 belongs to the characteriser and enters here; G1, G2, G3 and G5 belong to the
      - severity
      - fix
      - covered by
+   * - G1
+     - The change let the sizing loop widen a cell's lower device to win cold tail headroom. The replica in mcml_bias has the same stack and keeps 5 to 18 mV at ss, 1.08 V, −40 °C whatever the loop does, a widened cell's tail sits 32 to 77 mV above the replica's, and a wider lower device loads the shifter.
+     - blocks the library
+     - The lower pair's density is a library value, fixed with the tail density by the level-shift study; the loop moves only I_S and the upper pair.
+     - ``sizes/library.tcl`` gives the lower pair 2.5 µA/µm (``doc/stack.rst``); the buffer's series device and the stand-in's replica take it, and ``mcml::sizes::check_lower`` refuses a series device more than 1% off (``tests/test_sizes.py``, cases just past 1% both ways). The sizing loop is not built: ``unbuilt:sizing:mcml_buf_1``
+   * - G2
+     - A shifter that settles in 0.74 to 1.73 ns makes the CLK and B arcs, timed from a settled state, hold for no clock above 0.3 to 0.7 GHz, and nothing in the views says so.
+     - wrong results
+     - A lower-level pin carries a min_pulse_width, high and low, equal to its shifter's 5% settling time at each corner; a latch bench at a 1 GHz clock compares CLK to Q with the Liberty value.
+     - not built, since no cell with a lower-level pin is drawn: ``unbuilt:review:G2``. The chosen shifter's settling after 64 equal bits, 183 to 280 ps over the conditions (``scripts/stack_study.py shifters``), is the figure that the min_pulse_width will carry
+   * - G3
+     - The window (268 to 415 mV at held current) was measured at 2 to 4 µA/µm, where NM at ss, 125 °C is 0.38·ΔV; a pair dense enough for NM has a smaller V_GS, which moves the window's lower edge down, so the study aimed at a window that no rule-sized cell has.
+     - wrong results
+     - Measure the window and every candidate at pair sizes that meet NM, condition by condition, with a follower scaled to sit inside it.
+     - ``scripts/stack_study.py windows`` measures the window at held current for upper pairs from 0.5 to 8 µA/µm with the upper pair's gain at ss, 125 °C (2.57 at 0.5 µA/µm over a lower pair at 2.5, window 195 to 405 mV), and ``shifters`` measures every candidate, scaled followers among them, at that stack and at the buffer's, at every condition (``doc/stack.rst``)
+   * - G5
+     - "One stage delay" had two values in the plan, 173 to 185 ps and 238 to 304 ps, so a shifter settling in 220 ps passes one and fails the other, and a sink sized for slew differs by 1.8 times.
+     - wrong results
+     - The stage delay is the ring period of mcml_buf_1 over ten at each condition, stated once, and every ratio is taken from it.
+     - ``scripts/stack_study.py stage`` writes ``sizes/stage_delay.tcl`` from the ring bench on the extracted buffer (215 to 281 ps over the nine conditions), and the settling rule reads it; ``tests/test_stack_study.py`` judges a settling time between 173 and 304 ps at slow_1p08V_125C against that condition's own ring figure and refuses a stage file with a condition missing, doubled, unknown or garbled
    * - G4
      - A characteriser that swapped Y and Y_N would file every delay under the other edge. In a symmetric cell rise and fall agree within a few percent, so a check of delay values passes, and signoff's arcs check, which would see it, stands pending with ``tool:`` rows.
      - wrong results
      - The second run takes each arc's sense and table from the written Liberty and checks the sign of the output pair after its edge.
      - ``scripts/liberty_check.py`` does so at three points of every corner on the committed Liberty (``test_tables_agree_with_single_edges``); a copy characterised with ``tests/faults/liberty_output_swap.patch`` fails it on the sign and an unpatched copy passes (``test_swapped_outputs_fail_the_check``), and a swap in the deck's own probes stops the characteriser on a negative delay (``test_swapped_probes_stop_the_characteriser``)
+
+Probes beside that review
+-------------------------
+
+Two schematic probes run beside the review of the change, one of the shift window at held current and one of the divider with an unshifted clock pair, found H1 to H3.
+H1 belongs to the stand-in and mcml_bias and enters here; H2 and H3 belong to the latch and the speed study and enter with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - A shifter's sink at VN puts a positive path into any loop that sets VN: raising VN raises the sink current and the shift and lowers the tail's V_DS. With a 6/1 µm follower on a 24 µA sink at ss, 1.08 V, −40 °C no VN let the tail hold 30 µA, and an ideal loop ran VN to VDD and turned the stack off.
+     - blocks the library
+     - The stand-in and mcml_bias are shown to have one operating point at every condition, started from all nodes at 0 V; the bias bench includes the power-up at ss, −40 °C.
+     - the stand-in bounds its amplifier's current at twice the replica's, as mcml_bias's PMOS source will, and ``scripts/stack_study.py standin`` shows one crossing of the open loop and a power-up from 0 V that ends at the operating point at every condition; ``tests/test_standin.py`` runs that check at ss, −40 °C and keeps the H1 shifter as a case that it must refuse. mcml_bias's own bench is not built: ``unbuilt:cell:mcml_bias``

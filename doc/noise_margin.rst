@@ -193,7 +193,7 @@ Measured NM/ΔV against A_v
 
 The runs of this section were made on mcml_buf_1 before the stack study (commit 9c5e144), at a 0.35 V swing; the redrawn buffer at 0.30 V gives NM0/ΔV of 0.380 and a gain of 2.34 at slow_1p08V_125C (``doc/stack.rst``).
 
-The extracted mcml_buf_1 at the four corners, with the stand-in VN fixture at 50 µA, comes from ``signoff sim signoff/sg13g2_mcml.toml noise_margin gain --corner typ_1p20V_25C,slow_1p08V_125C,slow_1p08V_m40C,fast_1p32V_m40C --samples 0 -j 2``.
+The extracted mcml_buf_1 at the four corners, with the first stand-in for mcml_bias (a diode-connected tail copy fed by 50 µA, since retired), comes from ``signoff sim signoff/sg13g2_mcml.toml noise_margin gain --corner typ_1p20V_25C,slow_1p08V_125C,slow_1p08V_m40C,fast_1p32V_m40C --samples 0 -j 2``.
 A_v is the ``gain`` bench's slope at the crossing.
 Both stored states printed the same figures, so each is given once.
 The square-law column is the closed form at the measured A_v (``python3 benches/noise_margin_closed_form.py 2.4065 2.0631 2.7437 2.6695``).
@@ -251,7 +251,7 @@ Raising the low wire lifts the input common mode and the pair's common source wi
 At the slow hot corner the buffer misses both rows (0.339 and 0.351 against 0.4), together with the gain row (2.063 against 2.4).
 The sizes of mcml_buf_1 are still provisional, and this is the first constraint that the sizing loop has to meet there.
 
-For a curve, the study decks step the stand-in fixture's current from 10 to 100 µA on the schematic (``cdl/mcml_buf_1.cdl``), so that the tail current, the swing and the gain rise together.
+For a curve, the study decks step the current of a diode-connected tail copy from 10 to 100 µA on the schematic (``cdl/mcml_buf_1.cdl``), so that the tail current, the swing and the gain rise together.
 Each step measures NM1 and NM0 in state 1 with the bench's method, and A_v as the slope of an open-loop copy at the latch's own crossing, the supply less half the stored swing.
 The runs are ``scripts/run_deck.sh benches/study/noise_margin_gain_typ.sp`` (tt, 1.20 V, 25 °C, typical resistors) and ``scripts/run_deck.sh benches/study/noise_margin_gain_slow.sp`` (ss, 1.08 V, 125 °C, worst-case resistors).
 At 10 µA the gain is below 1 (0.90 typical, 0.77 slow), no state is stored, and the decks print no margin.

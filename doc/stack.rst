@@ -13,7 +13,7 @@ It runs every corner of the specification at −40, 25 and 125 °C: tt at 1.20 V
 The four locked corners are among these nine conditions.
 Every figure comes from ``scripts/stack_study.py`` (schematic stacks with the kit's models, decks under ``benches/study``) or from ``signoff`` on the extracted buffer, and each table names its command.
 The study's stacks carry I_S = 30 µA with ideal loads of ΔV/I_S, and their devices have the finger widths that mcml_buf_1 draws (2.0 µm for the upper pair, 1.5 µm for the lower pair, 3.0 µm for the tail).
-The finger width matters: against fingers of 6 µm, the narrow-width effect raises each V_GS by 10 to 20 mV, and the cold tail loses 15 to 28 mV of headroom.
+The finger width matters through the narrow-width effect: a follower in 1.5 µm fingers shifts 16 to 20 mV more than one in 6 µm fingers (``tied``), and the rule-sized stack's cold tail keeps about 28 mV less with the drawn fingers than with 6 µm ones.
 
 The stand-in for mcml_bias
 --------------------------
@@ -23,7 +23,7 @@ It is a replica half-cell on a supply of its own: one load of six rppd segments 
 An ideal transconductor compares the replica's output with VDD − ΔV and charges a capacitor, so that the loop's dominant pole sits at the amplifier's output, and that node sets the current of an ideal source into a diode-connected tail copy whose gate is VN.
 The source's current is bounded at twice the replica's nominal 30 µA, as a PMOS source would bound it in mcml_bias.
 The bound matters because the shifter's sink also sits at VN: raising VN raises the sink current and the shift, and lowers the replica tail's V_DS, so with a strong sink the loop's feedback turns positive and an unbounded VN runs to the supply with every tail off (finding H1).
-The loop's DC gain is 1000, which holds the replica's swing within 0.1 mV of 0.30 V; a gain of 10⁶ made the operating point of the ``drive_shifted`` bench fail at ss, −40 °C.
+The loop's DC gain is 1000, which holds the replica's swing within 0.1 mV of 0.30 V; a gain of 10⁴ or more made the operating point of the ``drive_shifted`` bench fail at ss, −40 °C.
 
 The tail current is then ΔV/R at every condition: 30.1 µA at typical, 27.2 to 27.6 µA at ss (worst-case resistors) and 32.8 to 33.2 µA at ff.
 The first stand-in, an ideal 50 µA into a 20 µm diode, gave 21.0 to 32.3 µA and about 40 mV more cold headroom than a held current does (finding F4), and it is retired.

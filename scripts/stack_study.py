@@ -199,7 +199,7 @@ def number(text, where):
 
 
 def spice_number(text, parameters=None, where="netlist"):
-    """A SPICE value such as 0.26u, 6u or {mim_side}, in SI units."""
+    """A SPICE value such as 0.26u, 6u or {pair_w}, in SI units."""
     text = text.strip()
     found = re.fullmatch(r"\{\s*([a-z_][a-z_0-9]*)\s*\}", text, re.I)
     if found:
@@ -579,10 +579,7 @@ class WindowRun:
 
 
 def run_window(point, condition, folder):
-    run_ngspice(folder, deck_text(WINDOW_DECK, condition, point.parameters()))
-    table = read_table(Path(folder) / "window.txt", WINDOW_COLUMNS)
-    check_sweep(table["shift_v"], Path(folder) / "window.txt")
-    return find_window(table["shift_v"], table["tail_mv"], table["lower_on_mv"])
+    return run_window_with_gain(point, condition, folder).window
 
 
 def run_window_with_gain(point, condition, folder):
@@ -866,7 +863,7 @@ def choose_tied(results):
             kept.append((max(values["supply_ua"] for values in figures.values()), key))
     if not kept:
         return None
-    return min(kept, key=lambda item: (item[0], getattr(item[1], "factor", 0)))[1]
+    return min(kept, key=lambda item: (item[0], item[1].factor))[1]
 
 
 # stand-in for mcml_bias

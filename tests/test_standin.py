@@ -1,7 +1,7 @@
 import importlib.util
 import re
-import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -24,10 +24,8 @@ def test_standin_is_the_generated_one(tmp_path):
 
 def tail_and_resistance(fixture, folder):
     """The buffer's tail current under a fixture, and the replica load's resistance, at ss, 1.08 V, -40 C."""
-    cases = folder / "tests" / "cases" / "standin"
-    cases.mkdir(parents=True)
-    shutil.copy(fixture, cases / "fixture.sp")
-    deck = (STANDIN / "tail_current.sp").read_text().replace("$ROOT", str(folder))
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = (STANDIN / "tail_current.sp").read_text().replace("@FIXTURE@", Path(fixture).read_text())
     (folder / "tail_current.sp").write_text(deck)
     cells = (ROOT / "cdl" / "mcml_buf_1.cdl").read_text()
     cell = run(folder / "tail_current.sp", cells, folder / "cell", corner=COLD)

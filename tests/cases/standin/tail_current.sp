@@ -1,5 +1,5 @@
-* mcml_buf_1 with A high under a VN fixture: tail current and swing
-.include $ROOT/tests/cases/standin/fixture.sp
+* mcml_buf_1 with A high under the VN fixture that the test puts in below: tail current and swing
+@FIXTURE@
 
 vdd VDD 0 {vdd}
 vss VSS 0 0

@@ -11,15 +11,16 @@ GDS := $(CELLS:%=build/gds/%.gds)
 BUILT_LEF := $(CELLS:%=build/lef/%.lef) build/lef/mcml_site.lef
 BUILT_CDL := $(CELLS:%=build/cdl/%.cdl)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+BUILT_SIZES := $(CELLS:%=build/sizes/%.tcl)
 CONFIG := signoff/sg13g2_mcml.toml signoff/sg13g2_mcml.limits.toml
 
-.PHONY: all views block signoff test accuracy clean commit-views
+.PHONY: all views block signoff test accuracy clean commit-views sizes
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 all: views block signoff
 
-views: $(GDS) $(BUILT_LEF) $(BUILT_CDL) build/standin/vn_standin.sp build/characterise.done
+views: $(GDS) $(BUILT_LEF) $(BUILT_CDL) build/standin/vn_standin.sp build/characterise.done $(BUILT_SIZES)
 
 block: build/block/mcml_block.gds
 
@@ -64,6 +65,22 @@ build/standin/vn_standin.sp: sizes/library.tcl $(PACKAGE) scripts/write_standin.
 # signoff's own extraction: the netlist that its checks simulate
 build/extracted/%.spice: build/gds/%.gds cdl/%.cdl $(CONFIG)
 	signoff extract signoff/sg13g2_mcml.toml $*
+
+# The sizing loop (doc/sizing.rst): each drawn cell's sizes from the library's
+# values against ngspice, with the wiring of its extracted layout. The sign-off
+# checks that the committed sizes are the ones that the loop writes. A cell
+# with no sizes yet has no layout, so its first sizing goes without wiring.
+.SECONDEXPANSION:
+build/sizes/%.tcl: $$(if $$(wildcard sizes/$$*.tcl),build/extracted/$$*.spice) cells/%.tcl sizes/library.tcl $(PACKAGE) \
+        scripts/size_cell.tcl $(wildcard benches/sizing/*.sp) benches/noise_margin.sp benches/gain.sp \
+        benches/cmrr.sp benches/vn_standin.sp $(CONFIG)
+	mkdir -p build/sizes
+	tclsh scripts/size_cell.tcl . signoff/sg13g2_mcml.toml $* $@
+
+# Size every drawn cell anew and put the sizes in sizes/; the layouts and
+# views that follow them are rebuilt by the next make.
+sizes: $(BUILT_SIZES)
+	cp $(BUILT_SIZES) sizes/
 
 # Liberty of every corner and the Verilog models, from the extracted cells
 build/characterise.done: $(EXTRACTED) $(BUILT_LEF) $(CELLS:%=cells/%.tcl) sizes/library.tcl \

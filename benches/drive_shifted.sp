@@ -8,30 +8,35 @@ XMSF VDD IN OUT VSS sg13_lv_nmos w=192u l=1u ng=32 m=1
 XMSK OUT VN VSS VSS sg13_lv_nmos w=19.2u l=1u ng=8 m=1
 .ends shifter
 
-* lower pair of a two-level cell on shifted inputs, upper pair held ON
+* lower pair of a two-level cell on shifted inputs, upper pair held ON; the lower pair is at
+* the library's lower density, as the buffer's series device
 .subckt stack IN IN_N VDD VSS VN
 xshift IN LOWER VDD VSS VN shifter
 xshift_n IN_N LOWER_N VDD VSS VN shifter
 
 vupper_off VDD UPPER_OFF {swing}
-xpair_upper Y_N VDD CS VSS sg13_lv_nmos w=12u l=0.26u ng=6 m=1
-xpair_upper_n Y UPPER_OFF CS VSS sg13_lv_nmos w=12u l=0.26u ng=6 m=1
-xpair_lower CS LOWER NT VSS sg13_lv_nmos w=12u l=0.26u ng=6 m=1
-xpair_lower_n Y LOWER_N NT VSS sg13_lv_nmos w=12u l=0.26u ng=6 m=1
-xtail NT VN VSS VSS sg13_lv_nmos w=12u l=1u ng=4 m=1
+xpair_upper Y_N VDD CS VSS sg13_lv_nmos w=37.6u l=0.26u ng=20 m=1
+xpair_upper_n Y UPPER_OFF CS VSS sg13_lv_nmos w=37.6u l=0.26u ng=20 m=1
+xseries_lower CS LOWER NT VSS sg13_lv_nmos w=9u l=0.26u ng=6 m=1
+xseries_lower_n Y LOWER_N NT VSS sg13_lv_nmos w=9u l=0.26u ng=6 m=1
+xtail NT VN VSS VSS sg13_lv_nmos w=9u l=1u ng=3 m=1
 
 xrln1 Y_N LN_1 VDD rppd w=0.5u l=3u b=0 m=1
 xrln2 LN_1 LN_2 VDD rppd w=0.5u l=3u b=0 m=1
 xrln3 LN_2 LN_3 VDD rppd w=0.5u l=3u b=0 m=1
 xrln4 LN_3 LN_4 VDD rppd w=0.5u l=3u b=0 m=1
 xrln5 LN_4 LN_5 VDD rppd w=0.5u l=3u b=0 m=1
-xrln6 LN_5 VDD VDD rppd w=0.5u l=3u b=0 m=1
+xrln6 LN_5 LN_6 VDD rppd w=0.5u l=3u b=0 m=1
+xrln7 LN_6 LN_7 VDD rppd w=0.5u l=3u b=0 m=1
+xrln8 LN_7 VDD VDD rppd w=0.5u l=3u b=0 m=1
 xrlp1 Y LP_1 VDD rppd w=0.5u l=3u b=0 m=1
 xrlp2 LP_1 LP_2 VDD rppd w=0.5u l=3u b=0 m=1
 xrlp3 LP_2 LP_3 VDD rppd w=0.5u l=3u b=0 m=1
 xrlp4 LP_3 LP_4 VDD rppd w=0.5u l=3u b=0 m=1
 xrlp5 LP_4 LP_5 VDD rppd w=0.5u l=3u b=0 m=1
-xrlp6 LP_5 VDD VDD rppd w=0.5u l=3u b=0 m=1
+xrlp6 LP_5 LP_6 VDD rppd w=0.5u l=3u b=0 m=1
+xrlp7 LP_6 LP_7 VDD rppd w=0.5u l=3u b=0 m=1
+xrlp8 LP_7 VDD VDD rppd w=0.5u l=3u b=0 m=1
 .ends stack
 
 vdd VDD 0 {vdd}
@@ -94,9 +99,9 @@ while state lt 2
       if $stack le $driven
         let tail = 1000 * (@n.xstack$stack[1].xtail.nsg13_lv_nmos[vds] - @n.xstack$stack[1].xtail.nsg13_lv_nmos[vdss])
         if state eq 0
-          let lower = 1000 * (@n.xstack$stack[1].xpair_lower.nsg13_lv_nmos[vds] - @n.xstack$stack[1].xpair_lower.nsg13_lv_nmos[vdss])
+          let lower = 1000 * (@n.xstack$stack[1].xseries_lower.nsg13_lv_nmos[vds] - @n.xstack$stack[1].xseries_lower.nsg13_lv_nmos[vdss])
         else
-          let lower = 1000 * (@n.xstack$stack[1].xpair_lower_n.nsg13_lv_nmos[vds] - @n.xstack$stack[1].xpair_lower_n.nsg13_lv_nmos[vdss])
+          let lower = 1000 * (@n.xstack$stack[1].xseries_lower_n.nsg13_lv_nmos[vds] - @n.xstack$stack[1].xseries_lower_n.nsg13_lv_nmos[vdss])
         end
         let sink = 1000 * (@n.xstack$stack[1].xshift.xmsk.nsg13_lv_nmos[vds] - @n.xstack$stack[1].xshift.xmsk.nsg13_lv_nmos[vdss])
         let sink_n = 1000 * (@n.xstack$stack[1].xshift_n.xmsk.nsg13_lv_nmos[vds] - @n.xstack$stack[1].xshift_n.xmsk.nsg13_lv_nmos[vdss])

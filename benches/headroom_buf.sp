@@ -16,10 +16,10 @@ ent nt_copy 0 xdut.nt 0 1
 esh sh_copy 0 xdut.sh 0 1
 ey y_copy 0 Y 0 1
 eyn yn_copy 0 Y_N 0 1
-xtail nt_copy vn_copy VSS VSS sg13_lv_nmos w=12u l=1u ng=4 m=1
-xseries cs_copy sh_copy nt_copy VSS sg13_lv_nmos w=12u l=0.26u ng=8 m=1
-xpair_a yn_copy A cs_copy VSS sg13_lv_nmos w=12u l=0.26u ng=6 m=1
-xpair_an y_copy A_N cs_copy VSS sg13_lv_nmos w=12u l=0.26u ng=6 m=1
+xtail nt_copy vn_copy VSS VSS sg13_lv_nmos w=9u l=1u ng=3 m=1
+xseries cs_copy sh_copy nt_copy VSS sg13_lv_nmos w=9u l=0.26u ng=6 m=1
+xpair_a yn_copy A cs_copy VSS sg13_lv_nmos w=37.6u l=0.26u ng=20 m=1
+xpair_an y_copy A_N cs_copy VSS sg13_lv_nmos w=37.6u l=0.26u ng=20 m=1
 
 * tied copy of the shifter on the series gate
 xfollower VDD VDD sh_copy VSS sg13_lv_nmos w=10.16u l=1u ng=8 m=1

@@ -13,11 +13,11 @@ xdut A A_N Y Y_N VDD VSS VN mcml_buf_1
 epair_a_d pair_a_d 0 Y_N 0 1
 epair_a_g pair_a_g 0 A 0 1
 epair_a_s pair_a_s 0 xdut.cs 0 1
-xpair_a pair_a_d pair_a_g pair_a_s VSS sg13_lv_nmos w=12u l=0.26u ng=6 m=1
+xpair_a pair_a_d pair_a_g pair_a_s VSS sg13_lv_nmos w=37.6u l=0.26u ng=20 m=1
 epair_an_d pair_an_d 0 Y 0 1
 epair_an_g pair_an_g 0 A_N 0 1
 epair_an_s pair_an_s 0 xdut.cs 0 1
-xpair_an pair_an_d pair_an_g pair_an_s VSS sg13_lv_nmos w=12u l=0.26u ng=6 m=1
+xpair_an pair_an_d pair_an_g pair_an_s VSS sg13_lv_nmos w=37.6u l=0.26u ng=20 m=1
 
 * A cell whose tail gate has lost its contact must still solve, so that the
 * swing reads low rather than the run failing: every node gets a 1 Tohm shunt

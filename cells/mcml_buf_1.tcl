@@ -1,8 +1,25 @@
 # mcml_buf_1: Y = A, one level over an always-on series device
 
 namespace eval mcml_buf_1 {
-    variable sites 40
     variable needs {pair series tail}
+
+    # the load chains' pitch, and the least distance of a chain's outer
+    # segment centre from the cell's side edge
+    variable load_pitch 0.72
+    variable load_edge 1.44
+
+    # What the sizing loop (mcml::size) moves and measures: the pair whose
+    # width it sets, the devices at the library's lower density (in the
+    # replica's fingers, as the tail), the widest pair finger that the pair
+    # row takes, and the benches that give its figures.
+    variable sizing {
+        pair pair
+        lower {series}
+        fingers {pair 2.0}
+        benches {noise_margin gain cmrr}
+        operating benches/sizing/mcml_buf_1_operating.sp
+        delay benches/sizing/mcml_buf_1_delay.sp
+    }
 }
 
 proc mcml_buf_1::ports {} {
@@ -28,8 +45,11 @@ proc mcml_buf_1::sizes {} {
 # The schematic: the pair steers the tail current through the series
 # device, whose gate sits at the library's shifted level from the tied copy
 # of the shifter, so that the tail sees the same stack as in a two-level cell.
-proc mcml_buf_1::devices {} {
-    set sizes [sizes]
+# sizes: the sizes to draw, or "" for those of sizes/mcml_buf_1.tcl
+proc mcml_buf_1::devices {{sizes ""}} {
+    if {$sizes eq ""} {
+        set sizes [sizes]
+    }
     set device [dict get $sizes devices]
     set load [dict get $sizes load]
     set list [list \
@@ -44,15 +64,61 @@ proc mcml_buf_1::devices {} {
     return $list
 }
 
+# The x of every source and drain strip of the pair, placed at x, as the
+# generator draws them.
+proc mcml_buf_1::pair_strips {x size} {
+    set pitch [expr {[dict get $size l] + 0.38}]
+    set strips {}
+    for {set j 0} {$j <= 2 * [dict get $size nf]} {incr j} {
+        lappend strips [expr {$x + 0.15 + $j * $pitch}]
+    }
+    return $strips
+}
+
+# The pair strip on which the Y load chain starts: the first from strip 4 on
+# that leaves room for the Y_N chain, which runs left from one load pitch
+# before it.
+proc mcml_buf_1::load_strip {strips segments} {
+    variable load_pitch
+    variable load_edge
+    for {set k 4} {$k < [llength $strips]} {incr k} {
+        if {[lindex $strips $k] - $segments * $load_pitch >= $load_edge - 1e-6} {
+            return $k
+        }
+    }
+    error "mcml_buf_1: the pair is too narrow to carry two chains of $segments load segments"
+}
+
 proc mcml_buf_1::layout {} {
-    variable sites
+    variable load_pitch
+    variable load_edge
     set sizes [sizes]
     set device [dict get $sizes devices]
+    set load [dict get $sizes load]
+    set shifter_size [dict get [mcml::library] tied]
+
+    # the width: the widest of the tail row, the pair row and the Y chain
+    set pair_x 3.05
+    set pair_size [dict get $device pair]
+    set strips [pair_strips $pair_x $pair_size]
+    set load_start [load_strip $strips [dict get $load segments]]
+    set y_last [expr {[lindex $strips $load_start] + ([dict get $load segments] - 1) * $load_pitch}]
+    set follower_size [dict get $shifter_size follower]
+    set follower_width [mcml::mos_width [dict get $follower_size nf] [dict get $follower_size l]]
+    set sh_x [mcml::snap [expr {0.50 + $follower_width + 0.30}]]
+    set series_x [mcml::snap [expr {$sh_x + 0.155 + 0.18 - 0.02}]]
+    set series_size [dict get $device series]
+    set tail_size [dict get $device tail]
+    set needed [expr {max($pair_x + [mcml::mos_width [expr {2 * [dict get $pair_size nf]}] [dict get $pair_size l]] + 0.50,
+        $series_x + [mcml::mos_width [dict get $series_size nf] [dict get $series_size l]] + 0.50,
+        $series_x + 0.02 + [mcml::mos_width [dict get $tail_size nf] [dict get $tail_size l]] + 0.50,
+        $y_last + $load_edge)}]
+    set sites [mcml::sites $needed]
+
     set width [mcml::draw_frame $sites]
     set height [mcml::frame height]
     set track [mcml::frame track_pitch]
     set ntap [mcml::frame ntap_bottom]
-    set shifter_size [dict get [mcml::library] tied]
 
     # rows: the tail row on the VN bar, then the follower and series device
     set tail_w [dict get $device tail w]
@@ -64,14 +130,10 @@ proc mcml_buf_1::layout {} {
 
     # shifter on the left: sink in the tail row, follower in row 2, its
     # output bus ending at the series device's gate contact
-    set follower_size [dict get $shifter_size follower]
-    set follower_width [mcml::mos_width [dict get $follower_size nf] [dict get $follower_size l]]
-    set sh_x [mcml::snap [expr {0.50 + $follower_width + 0.30}]]
     set shifter [mcml::shifter 0.50 $row2 $bus_lo $sh_x [expr {$sh_y + 0.155}]]
     set sink [dict get $shifter sink]
 
     # series device right of the contact, the tail under it
-    set series_x [mcml::snap [expr {$sh_x + 0.155 + 0.18 - 0.02}]]
     set series [mcml::series $series_x $row2 [dict get $device series] $sh_x]
     if {abs([dict get $series bar] - $sh_y) > 1e-6} {
         error "mcml_buf_1: the series gate bar lies at [dict get $series bar], not at $sh_y"
@@ -82,8 +144,10 @@ proc mcml_buf_1::layout {} {
     }
     mcml::vn_gates [list $sink $tail] [mcml::snap [expr {[dict get $tail x0] - 0.32}]]
 
-    # NT: tail drains to series sources
-    set nt_right [expr {max([mcml::strip_x $tail end-1], [mcml::strip_x $series end]) + 0.13}]
+    # NT: tail drains to series sources; the tail's last strip is a drain
+    # when its finger count is odd
+    set tail_drain [expr {[dict get $tail nf] % 2 ? "end" : "end-1"}]
+    set nt_right [expr {max([mcml::strip_x $tail $tail_drain], [mcml::strip_x $series end]) + 0.13}]
     mcml::rect m1 [expr {[mcml::strip_x $series 0] - 0.13}] $bus_lo $nt_right $bus_hi
     mcml::stripes $tail 1 $bus_hi
     mcml::stripes $series 0 $bus_lo
@@ -96,7 +160,7 @@ proc mcml_buf_1::layout {} {
     set a_n_y [expr {ceil(($b_bar_top - 0.15) / $track) * $track}]
     set y_n_y [expr {$a_n_y + $track}]
     set y_y [expr {$a_n_y + 3 * $track}]
-    set pair [mcml::pair 3.05 $row3 [dict get $device pair] $y_n_y $y_y]
+    set pair [mcml::pair $pair_x $row3 [dict get $device pair] $y_n_y $y_y]
     if {[dict get $pair x1] > $width - 0.50} {
         error "mcml_buf_1: the pair does not fit in $sites sites"
     }
@@ -140,14 +204,16 @@ proc mcml_buf_1::layout {} {
         [expr {[mcml::strip_x $pair [lindex $b_drains end]] + 0.13}] [expr {$y_y + 0.155}]]
     mcml::rect m1 {*}$y_pin
 
-    # loads: the Y chain right of the pair's centre, the Y_N chain left of it
-    set pitch 0.72
-    set load [dict get $sizes load]
+    # loads: the Y chain right from a pair strip, the Y_N chain left of it
+    set pitch $load_pitch
     set rppd_y [mcml::snap [expr {$ntap + 0.15 + 0.45}]]
     if {$rppd_y + [mcml::rppd_height [dict get $load l]] > $height - 0.15 - 0.45 + 1e-6} {
         error "mcml_buf_1: the loads do not fit under the VDD ring"
     }
-    set y_x [mcml::strip_x $pair 4]
+    set y_x [mcml::strip_x $pair $load_start]
+    if {abs($y_x - [lindex $strips $load_start]) > 0.006} {
+        error "mcml_buf_1: pair strip $load_start lies at $y_x, not at [lindex $strips $load_start]"
+    }
     mcml::via1 $y_x $y_y
     set lines {}
     foreach {start step line_y} [list $y_x $pitch $y_y [expr {$y_x - $pitch}] -$pitch $y_n_y] {

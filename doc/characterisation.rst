@@ -6,7 +6,7 @@ The Liberty and Verilog views of every drawn cell come from our own ngspice runs
 ``make commit-views`` copies them to ``lib/`` and ``verilog/``, and the sign-off's ``rebuilt`` check compares the committed copies with a fresh build.
 Since signoff times every arc on one wire and our tables are timed at the differential crossing, signoff cannot check the delays, so a second program of our own checks them against single edges at a fine time step (see Accuracy below).
 The figures below were measured on mcml_buf_1 as it stood at commit 24d2c6b (28 sites, VN from the first stand-in, a diode-connected tail copy fed by 50 µA).
-The buffer has since been rebuilt with the shifter of the level-shift study and VN from the replica stand-in (``doc/stack.rst``), and its committed Liberty comes from the same method on the rebuilt cell; ``test_tables_agree_with_single_edges`` checks it at three points of every corner.
+The buffer has since been rebuilt with the shifter of the level-shift study and VN from the replica stand-in (``doc/stack.rst``), then resized by the sizing loop (``doc/sizing.rst``), and its committed Liberty comes from the same method on the rebuilt cell; ``test_tables_agree_with_single_edges`` checks it at three points of every corner.
 
 How a cell is measured
 ----------------------

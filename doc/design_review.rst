@@ -13,6 +13,7 @@ Runs named below:
 * ``scripts/run_deck.sh benches/study/headroom_replica.sp``, the same with VN set at each temperature for a swing of exactly 0.35 V, as mcml_bias is to hold it.
 * ``scripts/run_deck.sh benches/study/follower_settle.sp``, the buffer's follower alone at ss, 1.08 V, driving one series-device gate, at the buffer's sink current (1.8 µA) and at 0.45·I_S (22.5 µA).
 * ``python3 scripts/stack_study.py windows``, ``shifters``, ``tied``, ``standin`` and ``stage``, the stack study at held current (``doc/stack.rst``).
+* ``make sizes``, the sizing loop on every drawn cell, and ``tclsh scripts/size_floor.tcl``, one floor by the same measure (``doc/sizing.rst``).
 
 The figures of C1 and D1 to D3 came from the first three decks on the buffer before the stack study (commit 9c5e144), with its follower and a 0.35 V swing; the decks now read the redrawn buffer and give other numbers.
 
@@ -32,7 +33,7 @@ Findings of the plan's review
      - The thesis's rules (NM ≥ 0.4·ΔV, ΔV below threshold, pair at 2·Lmin) put a delay floor of 145 to 300 ps under a buffer stage at 1.2 V, against 43 to 68 ps for sg13g2_inv_1, and a divider near 3 GHz at best.
      - purpose of the library
      - Rules kept with the thesis's own fallback: the sizing loop finds the floor at 2·Lmin and shortens the pair only below it. The divider's 4.5 GHz row binds.
-     - not built: ``unbuilt:review:R1``, ``unbuilt:sizing:mcml_buf_1``, ``sg13g2_mcml:spec:toggle``
+     - ``mcml::size`` finds the floor at 2·Lmin and shortens the pair toward Lmin only below it (``tests/test_size.py``: a required delay below the floor at 2·Lmin takes a shorter pair and says so, one below the floor at Lmin is sized at the fastest point with its shortfall written). The sized buffer's floor is 600 to 762 ps at 2·Lmin, and its ring stage 742 to 980 ps, 22 to 48 times the kit's inverter (``doc/sizing.rst``). The divider's row stands: ``sg13g2_mcml:spec:toggle``
    * - R2
      - A replica of a one-level cell carries 10 to 12% more current than two-level tails at one VN, and with a VREF that follows VDD the latch swing falls to about 0.23 V at the slow corner.
      - wrong results
@@ -52,7 +53,7 @@ Findings of the plan's review
      - The upper ON device sits near V_DSAT whatever the sizing, and the shift window of 0.15 to 0.45 V was wrong.
      - blocks the library
      - The 50 mV rule holds for the tail, shifter and lower pair; the window is 0.25 to 0.40 V; the follower runs at low density.
-     - ``scripts/stack_study.py windows`` measures the window at held current at every corner from −40 to 125 °C (195 to 405 mV for an upper pair at 0.5 µA/µm over a lower pair at 2.5 µA/µm, ``doc/stack.rst``), and the library shifter holds every row of that stack; the buffer's provisional pair at 2.5 µA/µm leaves its series device 23.5 mV at fast, 1.32 V, 125 °C: ``sg13g2_mcml:spec:headroom_buf_series_margin``, ``unbuilt:review:R5``
+     - ``scripts/stack_study.py windows`` measures the window at held current at every corner from −40 to 125 °C (195 to 405 mV for an upper pair at 0.5 µA/µm over a lower pair at 2.5 µA/µm, ``doc/stack.rst``), and the library shifter holds every row of that stack; the sized buffer (0.6 µA/µm) keeps 67.8 mV on its tail and 76.4 mV on its series device at worst (``headroom_buf``, whole sign-off), and its upper ON device is judged through the gain and NM rows, which pass
    * - R6
      - The block listed cells drawn last, so it could not link while only the first four existed.
      - blocks the library
@@ -100,7 +101,7 @@ Cases from the second reading
      - The sizing loop would pick ΔV per cell, so a buffer sized at 0.35 V driving a latch sized at 0.45 V leaves about 0.23 of the latch's swing as margin, and no check simulates the pair of cells.
      - wrong results
      - The swing is one value in ``sizes/library.tcl``. A cell's sizes file that sets its own swing is refused, and every input level in the configuration must be the library's swing.
-     - ``tests/test_sizes.py`` and ``tests/test_levels.py``; ``mcml::size``, the replica and the benches that must read it are not built: ``unbuilt:review:C2``
+     - ``tests/test_sizes.py`` and ``tests/test_levels.py``; ``mcml::size`` takes the swing from ``sizes/library.tcl`` and moves only I_S and the pair (``doc/sizing.rst``); the replica of mcml_bias is not built: ``unbuilt:review:C2``
    * - C3
      - With the noise-margin rule the divider needs pairs shorter than 2·Lmin for its 4.5 GHz row, and a ``rule:pair_length`` row for that could never clear, so no release could be cut. Even at L = 0.13 µm the plan's probe reached 4.5 GHz only at NM 0.36·ΔV.
      - blocks a release
@@ -110,7 +111,7 @@ Cases from the second reading
      - The five locked headroom rows have a minimum of 0 mV where the plan asks for 50 mV, so a tail with 2 mV to spare (mcml_buf_1 at ss, 1.08 V, 25 °C in the study run) would pass.
      - wrong results
      - Five rows of the configuration bound the same figures at 50 mV, also cold (see C1), and ``mcml::size`` is to take the same limit as a constraint.
-     - the rows are in ``signoff/sg13g2_mcml.toml`` and stand pending until their benches exist; the sizing constraint is part of ``unbuilt:sizing:mcml_buf_1``; ``unbuilt:review:C4``
+     - the rows are in ``signoff/sg13g2_mcml.toml``, and the buffer's pass (whole sign-off); ``mcml::size`` takes the ``headroom_buf_tail`` limit for the tail, series device and shifter at every corner and temperature, and refuses a point at 49 mV (``tests/test_size.py``); the AND2 and latch rows wait for their cells: ``unbuilt:review:C4``
 
 Review of the first frame and cell
 ----------------------------------
@@ -132,7 +133,7 @@ The project's study decks above repeat its figures.
      - The follower's shift falls by about 0.75 mV/K, from 0.453 V at −40 °C to 0.329 V at 125 °C, so at ss the tail and the series device cannot both keep 50 mV above V_DSAT over temperature at the provisional sizes. With VN set for a 0.35 V swing the tail has −50.6, −8.0 and 53.8 mV at −40, 25 and 125 °C, while the series device has 276, 210 and 99 mV (``headroom_replica.sp``). Straight-line estimates put the shift that serves both between 0.28 and 0.33 V over the whole range, narrower than the plan's 0.25 to 0.40 V. In the review's own resizing runs, which are not kept in the project, only a tail four times as wide reached 50 mV at both ends, with no margin.
      - blocks the library
      - A study of the level shift over temperature before AND2 and the latch are drawn, aiming at 70 mV of schematic margin so that extraction cannot take it all. The cold rows stay.
-     - the level-shift study at held current chose a shifter that holds the tail and lower rows of the rule-sized stack at every condition (``doc/stack.rst``), and the rebuilt buffer's tail keeps 65.7 mV at ss, −40 °C (whole sign-off); its series device keeps 23.5 mV at fast, 125 °C because its pair is still at the provisional 2.5 µA/µm: ``sg13g2_mcml:spec:headroom_buf_series_margin``
+     - the level-shift study at held current chose a shifter that holds the tail and lower rows of the rule-sized stack at every condition (``doc/stack.rst``), and the rebuilt buffer's tail keeps 65.7 mV at ss, −40 °C (whole sign-off); the sized buffer's series device keeps 76.4 mV at fast, 1.32 V, 125 °C (``doc/sizing.rst``)
    * - D2
      - The stand-in fixture's diode copy of the tail runs at V_DS = VN, about 0.42 to 0.46 V, while the cell's tail runs at 0.11 to 0.28 V, so the tail carries 39.9, 43.6 and 47.3 µA at −40, 25 and 125 °C at ss rather than 50 µA (``headroom_cold.sp``). The fixture's swings of 0.298 to 0.357 V are the fixture's, and it hides the worst headroom: with the swing held at 0.35 V the cold tail falls from −28.2 to −50.6 mV.
      - wrong results
@@ -148,7 +149,7 @@ Later reading
 -------------
 
 Findings E1 to E6 came from one reviewer who saw only the requirements and the changed plan.
-E2 and E4 belong to the stack study and E6 to the characteriser; E1, E3 and E5 belong to the sizing loop and mcml_bias and enter this table with them.
+E2 and E4 belong to the stack study, E6 to the characteriser and E1 to the sizing loop; E3 and E5 belong to mcml_bias and enter this table with it.
 
 .. list-table::
    :header-rows: 1
@@ -159,6 +160,11 @@ E2 and E4 belong to the stack study and E6 to the characteriser; E1, E3 and E5 b
      - severity
      - fix
      - covered by
+   * - E1
+     - The plan both sized a cell with no feasible point at its fastest point and made the same case an error that writes no sizes. With the latch's required delay below the floor at Lmin, the latch could not be sized, then no combinational cell that takes its delay, and ``make sizes`` would fail CI.
+     - blocks the library
+     - One behaviour: below the floor at Lmin the cell is sized at its fastest point that meets every other constraint, with the shortfall written; an error only when no point meets the other constraints.
+     - ``tests/test_size.py``: a required delay below the floor at Lmin gives sizes with the shortfall written and no error, also when Lmin itself has no density that meets NM and when the fastest current breaks headroom; a case where no point meets NM fails and names ``nm0_ratio`` and its shortfall. The buffer's own sizing needed no shortening (``doc/sizing.rst``)
    * - E2
      - An I·R shifter fed from the input pin draws its DC current through the driver's load. At fan-out 1 the driver's levels fall about 150 mV, and with a speed-up capacitor the last 0.1·ΔV of an edge creeps in over about 12 ns.
      - wrong results
@@ -168,7 +174,7 @@ E2 and E4 belong to the stack study and E6 to the characteriser; E1, E3 and E5 b
      - With one VN per domain the replica fixes the tail's current density, so a cell's tail width is not a free knob: a wider AND2 tail carries more current (75 µA instead of 50 µA, a 0.45 V swing).
      - wrong results
      - Tail density and length are library values set by the stack study, and a cell's tail width is I_S over that density.
-     - ``sizes/library.tcl`` gives 2.5 µA/µm at L = 1 µm (``doc/stack.rst``), the replica stand-in holds its 12 µm tail at ΔV/R, and ``mcml::sizes::check_tail`` refuses a cell whose tail is more than 1% off I_S over the density or of another length (``tests/test_sizes.py``, cases just past 1% both ways); the lower density is a library value too (``check_lower``). The sizing loop that must keep to them is not built: ``unbuilt:sizing:mcml_buf_1``
+     - ``sizes/library.tcl`` gives 2.5 µA/µm at L = 1 µm (``doc/stack.rst``), the replica stand-in holds its 12 µm tail at ΔV/R, and ``mcml::sizes::check_tail`` refuses a cell whose tail is more than 1% off I_S over the density or of another length (``tests/test_sizes.py``, cases just past 1% both ways); the lower density is a library value too (``check_lower``). ``mcml::size`` sets the tail and series widths from the current at these densities, in whole fingers of the replica's widths, and only moves the current and the pair (``doc/sizing.rst``)
    * - E6
      - Four corners double the characterisation. A fixed 5 ns window at a 1 ps step took 1.2 s of ngspice per grid point of the extracted buffer, so 16 cells need about 130 core-minutes, over an hour on 2 cores.
      - blocks CI on small machines
@@ -199,7 +205,7 @@ It reported five findings.
      - The buffer's gain at 125 °C is 2.07 to 2.15 at 2.5 µA/µm and 1.90 to 1.95 at 4 µA/µm, so NM at ss, 125 °C is 0.35·ΔV and 0.31·ΔV; A_v reaches 2.4 at ΔV = 0.30 V only near 0.5 µA/µm (60 µm per side). At ΔV = 0.35 V and 2.5 µA/µm it reaches 2.43.
      - blocks the library
      - Show A_v ≥ 2.4 at ss, 125 °C before a swing is chosen; the nearest passing point is 0.35 V at 2.5 µA/µm or less, and the plan must say at which corners the swing is to stay under threshold.
-     - the redrawn buffer, with loads sized for the stand-in's typical current, has a gain of 2.34 and NM0 of 0.380·ΔV at slow_1p08V_125C (whole sign-off, ``doc/stack.rst``); open: ``sg13g2_mcml:spec:nm0``, ``sg13g2_mcml:spec:nm1``, ``unmet:stretch:gain``, ``unmet:review:F2``
+     - the sizing loop moved the buffer's pair to 0.6 µA/µm at the 0.30 V swing, and the extracted buffer has a gain of 2.58 and NM0 of 0.4009·ΔV at slow_1p08V_125C (whole sign-off, ``doc/sizing.rst``); the swing stays 109 mV under the input device's threshold at worst
    * - F3
      - A divider of two latches at L = 0.26 µm with one S4 per clock wire sees ±165 mV of shifted clock at 0.5 GHz and ±81 mV at 4.5 GHz at ss, 125 °C, and divides up to 0.75 GHz against 1.0 GHz with an ideal shift. Its 6 µA sink slews the falling edge.
      - blocks the divider
@@ -235,7 +241,7 @@ G4 belongs to the characteriser; G1, G2, G3 and G5 belong to the level-shift stu
      - The change let the sizing loop widen a cell's lower device to win cold tail headroom. The replica in mcml_bias has the same stack and keeps 5 to 18 mV at ss, 1.08 V, −40 °C whatever the loop does, a widened cell's tail sits 32 to 77 mV above the replica's, and a wider lower device loads the shifter.
      - blocks the library
      - The lower pair's density is a library value, fixed with the tail density by the level-shift study; the loop moves only I_S and the upper pair.
-     - ``sizes/library.tcl`` gives the lower pair 2.5 µA/µm (``doc/stack.rst``); the buffer's series device and the stand-in's replica take it, and ``mcml::sizes::check_lower`` refuses a series device more than 1% off (``tests/test_sizes.py``, cases just past 1% both ways). The sizing loop is not built: ``unbuilt:sizing:mcml_buf_1``
+     - ``sizes/library.tcl`` gives the lower pair 2.5 µA/µm (``doc/stack.rst``); the buffer's series device and the stand-in's replica take it, and ``mcml::sizes::check_lower`` refuses a series device more than 1% off (``tests/test_sizes.py``, cases just past 1% both ways). ``mcml::size`` moves only I_S and the upper pair (``doc/sizing.rst``)
    * - G2
      - A shifter that settles in 0.74 to 1.73 ns makes the CLK and B arcs, timed from a settled state, hold for no clock above 0.3 to 0.7 GHz, and nothing in the views says so.
      - wrong results
@@ -250,7 +256,7 @@ G4 belongs to the characteriser; G1, G2, G3 and G5 belong to the level-shift stu
      - "One stage delay" had two values in the plan, 173 to 185 ps and 238 to 304 ps, so a shifter settling in 220 ps passes one and fails the other, and a sink sized for slew differs by 1.8 times.
      - wrong results
      - The stage delay is the ring period of mcml_buf_1 over ten at each condition, stated once, and every ratio is taken from it.
-     - ``scripts/stack_study.py stage`` writes ``sizes/stage_delay.tcl`` from the ring bench on the extracted buffer (215 to 281 ps over the nine conditions), and the settling rule reads it; ``tests/test_stack_study.py`` judges a settling time between 173 and 304 ps at slow_1p08V_125C against that condition's own ring figure and refuses a stage file with a condition missing, doubled, unknown or garbled
+     - ``scripts/stack_study.py stage`` writes ``sizes/stage_delay.tcl`` from the ring bench on the extracted buffer (742 to 980 ps over the nine conditions for the sized buffer, 215 to 281 ps for the first one), and the settling rule reads it; ``tests/test_stack_study.py`` judges a settling time between 173 and 304 ps at slow_1p08V_125C against that condition's own ring figure and refuses a stage file with a condition missing, doubled, unknown or garbled
    * - G4
      - A characteriser that swapped Y and Y_N would file every delay under the other edge. In a symmetric cell rise and fall agree within a few percent, so a check of delay values passes, and signoff's arcs check, which would see it, stands pending with ``tool:`` rows.
      - wrong results

@@ -104,8 +104,8 @@ fast_1p32V_25C   2242.1            224.2
 fast_1p32V_125C  2435.3            243.5
 ===============  ================  ================
 
-These are the rebuilt buffer's, with its provisional pair at 2.5 µA/µm.
-A buffer resized for NM drives a heavier pin (below), so its stage delay will be longer, and the file has to be made again whenever the buffer changes.
+These are the rebuilt buffer's, with its provisional pair at 2.5 µA/µm, and the shifter below was chosen against them.
+The sizing loop has since moved the pair to 0.6 µA/µm for NM, and the file now holds 742 to 980 ps (``doc/sizing.rst``); it has to be made again whenever the buffer changes.
 
 Shifters at held current
 ------------------------
@@ -298,6 +298,7 @@ What is still open
 ------------------
 
 The shift at held current now holds every headroom row of the rule-sized stack and settles within a stage delay, at 111 µA and about 300 fF of pin load per shifted input pair, which is what the two-level cells will pay.
-The rest belongs to the sizing loop and to the cells: the buffer's pair has to move to the NM-meeting density, which also fixes its series row and ``drive_shifted_lower``, then the stage delay has to be measured again, and a drawn AND2 or latch has to re-measure its shifter's settling and carry it as a min_pulse_width (finding G2).
+The sizing loop has since moved the buffer's pair to 0.6 µA/µm (``doc/sizing.rst``), which fixed its series row (76.4 mV) and ``drive_shifted_lower`` (80.2 mV), and the stage delay grew to 742 to 980 ps.
+SW48 was chosen as the least current that settles within the old stage of 215 to 281 ps, so the choice has to be made again against the new one (``unbuilt:study:shifter_stage``), and a drawn AND2 or latch has to re-measure its shifter's settling and carry it as a min_pulse_width (finding G2).
 mcml_bias has to show with its real amplifier what the stand-in shows with an ideal one, and its replica takes the values above.
 

@@ -421,7 +421,17 @@ def test_metal_of_a_pins_own_net_over_the_pin_is_part_of_the_pin(built, cell, tm
     assert own_metal_outside_pins(gds, lef, tmp_path) == []
 
 
+# the built LEF with the Metal2 port of a pin left out
+def without_metal2_port(text, pin):
+    block = re.search(rf"^  PIN {pin}\n.*?^  END {pin}\n", text, re.M | re.S)
+    assert block, f"no pin {pin}"
+    ports = re.sub(r"    PORT\n      LAYER Metal2 ;\n(?:        RECT .*\n)+    END\n", "", block[0])
+    assert ports != block[0], f"pin {pin} has no Metal2 port"
+    return text.replace(block[0], ports)
+
+
 def test_the_metal2_join_left_out_of_the_pin_is_found(built, tmp_path):
     gds = built["mcml_buf_1"] / "gds" / "mcml_buf_1.gds"
-    stray = own_metal_outside_pins(gds, (CASES / "block" / "y_n_under_obs.lef").read_text(), tmp_path)
-    assert [pin for pin, *_ in stray] == ["Y", "Y_N"]
+    text = without_metal2_port((built["mcml_buf_1"] / "lef" / "mcml_buf_1.lef").read_text(), "Y_N")
+    stray = own_metal_outside_pins(gds, text, tmp_path)
+    assert [pin for pin, *_ in stray] == ["Y_N"]

@@ -30,7 +30,7 @@ FIGURES = {
 PROBES = {
     "swing_buf": {"pair"},
     "headroom_buf": {"tail", "series", "pair", "follower", "sink"},
-    "drive_shifted": {"pair", "tail"},
+    "drive_shifted": {"pair", "series", "tail"},
 }
 
 DEVICE = re.compile(r"^device\s+(\w+)\s+nf\s+(\S+)\s+w\s+(\S+)\s+l\s+(\S+)\s*$", re.M)
@@ -105,7 +105,8 @@ def test_gain_and_cmrr_on_schematic(schematic):
 
 def test_headroom_on_schematic(schematic):
     values = schematic["headroom_buf"]
-    assert all(20 < current < 40 for current in values["tail_ua"])
+    nominal = 1e6 * float(re.search(r"^current\s+(\S+)$", SIZES.read_text(), re.M)[1])
+    assert all(0.8 * nominal < current < 1.2 * nominal for current in values["tail_ua"])
     for name in HEADROOM:
         assert all(-300 < value < 1200 for value in values[name]), name
     assert all(0.2 < shift < 0.6 for shift in values["shift_v"])
@@ -219,8 +220,8 @@ def test_probe_sizes_follow_sizes_file(deck):
 # same total tail width on fewer fingers, a wider pair, the shifter's sink
 # on more fingers of the same total width and a shorter follower
 @pytest.mark.parametrize("path, old, new, device", [
-    (SIZES, "device tail   nf 4 w 3.0 l 1.0", "device tail   nf 2 w 6.0 l 1.0", "tail"),
-    (SIZES, "device pair   nf 6 w 2.0 l 0.26", "device pair   nf 6 w 2.5 l 0.26", "pair"),
+    (SIZES, "device tail nf 3 w 3.0 l 1.0", "device tail nf 1 w 9.0 l 1.0", "tail"),
+    (SIZES, "device pair nf 20 w 1.88 l 0.26", "device pair nf 20 w 2.0 l 0.26", "pair"),
     (LIBRARY, "tied sink     nf 1 w 0.6 l 1.0", "tied sink     nf 2 w 0.3 l 1.0", "sink"),
     (LIBRARY, "tied follower nf 8 w 1.27 l 1.0", "tied follower nf 8 w 1.27 l 0.5", "follower"),
 ])

@@ -50,13 +50,14 @@ def test_expected_cdl_devices():
     mos = {fields[0]: parameters(fields) for fields in lines if fields[5] == "sg13_lv_nmos"}
     rppd = [parameters(fields) for fields in lines if fields[4] == "rppd"]
 
-    assert len(lines) == 18
+    assert len(lines) == 22
     assert sorted(mos) == ["XMA", "XMAN", "XMS", "XMSF", "XMSK", "XMT"]
-    assert len(rppd) == 12
+    assert len(rppd) == 16
 
     for pair in ("XMA", "XMAN"):
-        assert (mos[pair]["w"], mos[pair]["l"], mos[pair]["ng"]) == ("12u", "0.26u", "6")
-    assert (mos["XMT"]["w"], mos["XMT"]["l"], mos["XMT"]["ng"]) == ("12u", "1u", "4")
+        assert (mos[pair]["w"], mos[pair]["l"], mos[pair]["ng"]) == ("37.6u", "0.26u", "20")
+    assert (mos["XMS"]["w"], mos["XMS"]["l"], mos["XMS"]["ng"]) == ("9u", "0.26u", "6")
+    assert (mos["XMT"]["w"], mos["XMT"]["l"], mos["XMT"]["ng"]) == ("9u", "1u", "3")
     assert (mos["XMSF"]["w"], mos["XMSF"]["l"], mos["XMSF"]["ng"]) == ("10.16u", "1u", "8")
     assert (mos["XMSK"]["w"], mos["XMSK"]["l"]) == ("0.6u", "1u")
 

@@ -78,29 +78,46 @@ def test_ring_without_the_inverter_fails(tmp_path):
 
 # ring against 2 N 0.69 R C, on the schematic
 
-def test_ring_period_against_rc_estimate(tmp_path):
-    ring = benchdeck.run(RING, BUFFER + kit_inverter(), tmp_path / "ring", TYPICAL)
-    hand = benchdeck.run(SPEED / "ring_hand.sp", BUFFER, tmp_path / "hand", TYPICAL)
-    period = one(ring, "period_ps")
-    resistance = one(hand, "r_ohm")
-    gain = one(hand, "av")
-    junction = one(hand, "cjd_ff")
-    gate_drain = one(hand, "cgd_ff")
-    gate_source = one(hand, "cgs_ff")
-    gate_bulk = one(hand, "cgb_ff")
+@pytest.fixture(scope="module")
+def ring_and_hand(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ring_hand")
+    ring = benchdeck.run(RING, BUFFER + kit_inverter(), folder / "ring", TYPICAL)
+    hand = benchdeck.run(SPEED / "ring_hand.sp", BUFFER, folder / "hand", TYPICAL)
+    return one(ring, "period_ps"), {name: one(hand, name) for name in
+                                    ("r_ohm", "av", "cjd_ff", "cgd_ff", "cgs_ff", "cgb_ff", "dv", "is_ua")}
 
-    # The node's own device sees its gate move against its drain by 1 / A_v
-    # of the output step, and the next stage's device by A_v.
-    own = junction + gate_drain * (1 + 1 / gain)
-    next_gate = gate_source + gate_bulk + gate_drain * (1 + gain)
+
+def ring_against_estimate(period, hand, miller):
+    """The ring period over 2 N 0.69 R C, C_gd of the next stage counted 'miller' times."""
+    own = hand["cjd_ff"] + hand["cgd_ff"] * (1 + 1 / hand["av"])
+    next_gate = hand["cgs_ff"] + hand["cgb_ff"] + hand["cgd_ff"] * miller
     capacitance = own + next_gate
-    estimate = 2 * STAGES * 0.69 * resistance * capacitance * 1e-3
-    ratio = period / estimate
-    assert 1 / 1.5 <= ratio <= 1.5, (
-        f"ring {period:.1f} ps against 2*{STAGES}*0.69*R*C = {estimate:.1f} ps (ratio {ratio:.3f}); "
-        f"R = {resistance:.0f} ohm (dV {one(hand, 'dv'):.4f} V / I_S {one(hand, 'is_ua'):.2f} uA), "
-        f"A_v = {gain:.3f}, C = {capacitance:.2f} fF: C_jd {junction:.2f} + C_gd {gate_drain:.2f}*(1 + 1/A_v) "
-        f"own, C_gs {gate_source:.2f} + C_gb {gate_bulk:.2f} + C_gd*(1 + A_v) next")
+    estimate = 2 * STAGES * 0.69 * hand["r_ohm"] * capacitance * 1e-3
+    return period / estimate, (
+        f"ring {period:.1f} ps against 2*{STAGES}*0.69*R*C = {estimate:.1f} ps; "
+        f"R = {hand['r_ohm']:.0f} ohm (dV {hand['dv']:.4f} V / I_S {hand['is_ua']:.2f} uA), "
+        f"A_v = {hand['av']:.3f}, C = {capacitance:.2f} fF: C_jd {hand['cjd_ff']:.2f} + "
+        f"C_gd {hand['cgd_ff']:.2f}*(1 + 1/A_v) own, C_gs {hand['cgs_ff']:.2f} + C_gb {hand['cgb_ff']:.2f} "
+        f"+ C_gd*{miller:.2f} next")
+
+
+# The plan's hand check counts the next stage's C_gd as C_gd*(1 + A_v). At the
+# sized buffer's gain of 3.26 and its wide pair that puts the estimate 1.76
+# times over the ring, so the case is a listed miss.
+@pytest.mark.xfail(strict=True, reason="C_gd*(1 + A_v) counts the small-signal gain over a full swing: "
+                   "the estimate is 1.76 times the ring at the sized buffer")
+def test_ring_period_against_rc_estimate(ring_and_hand):
+    period, hand = ring_and_hand
+    ratio, text = ring_against_estimate(period, hand, 1 + hand["av"])
+    assert 1 / 1.5 <= ratio <= 1.5, text
+
+
+# Over a full edge the next stage's drain moves by the swing as its gate
+# does, so its C_gd takes twice the swing's charge.
+def test_ring_period_against_rc_estimate_at_full_swing(ring_and_hand):
+    period, hand = ring_and_hand
+    ratio, text = ring_against_estimate(period, hand, 2.0)
+    assert 1 / 1.5 <= ratio <= 1.5, text
 
 
 # crossover against I_S V_DD / (C V_DD^2), on the schematic

@@ -22,6 +22,15 @@ def test_standin_is_the_generated_one(tmp_path):
     assert out.read_text() == (ROOT / "benches" / "vn_standin.sp").read_text()
 
 
+# The buffer's load is a chain of the replica's segments, so its resistance
+# is the replica load's times the ratio of the segment counts.
+def load_ratio():
+    library = (ROOT / "sizes" / "library.tcl").read_text()
+    replica = int(re.search(r"^replica .*load rppd .* segments (\d+)", library, re.M)[1])
+    cell = int(re.search(r"^load rppd .* segments (\d+)", (ROOT / "sizes" / "mcml_buf_1.tcl").read_text(), re.M)[1])
+    return cell / replica
+
+
 def tail_and_resistance(fixture, folder):
     """The buffer's tail current under a fixture, and the replica load's resistance, at ss, 1.08 V, -40 C."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -37,13 +46,13 @@ def tail_and_resistance(fixture, folder):
 def test_tail_current_is_swing_over_load(tmp_path):
     current, swing, resistance = tail_and_resistance(ROOT / "benches" / "vn_standin.sp", tmp_path)
     assert 9e3 < resistance < 13e3, resistance
-    assert current == pytest.approx(0.30 / resistance, rel=0.01)
+    assert current == pytest.approx(0.30 / (resistance * load_ratio()), rel=0.01)
     assert swing == pytest.approx(0.30, abs=0.003)
 
 
 def test_retired_diode_fixture_misses_swing_over_load(tmp_path):
     current, _, resistance = tail_and_resistance(STANDIN / "diode_fixture.sp", tmp_path)
-    assert abs(current / (0.30 / resistance) - 1) > 0.1, (current, resistance)
+    assert abs(current / (0.30 / (resistance * load_ratio())) - 1) > 0.1, (current, resistance)
 
 
 def test_load_resistance_deck_is_the_library_load():

@@ -95,6 +95,14 @@ proc mcml::characterise::configuration {path} {
         set corners [corner_tables $included]
         lappend corners {*}[corner_tables $config]
         dict set config corner $corners
+        # the specification's rows, for the sizing loop's limits
+        set rows {}
+        foreach part [list $included $config] {
+            if {[dict exists $part spec]} {
+                lappend rows {*}[dict get $part spec]
+            }
+        }
+        dict set config spec $rows
     }
     return $config
 }

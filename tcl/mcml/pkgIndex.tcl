@@ -6,6 +6,7 @@ package ifneeded mcml 0.1 [list apply {{dir} {
     source [file join $dir shifter.tcl]
     source [file join $dir views.tcl]
     source [file join $dir characterise.tcl]
+    source [file join $dir size.tcl]
     source [file join $dir liberty.tcl]
     if {[info commands magic::gencell] ne ""} {
         source [file join $dir draw.tcl]

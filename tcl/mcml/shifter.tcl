@@ -2,6 +2,11 @@
 
 namespace eval mcml {
     variable library_values {}
+
+    # The finger widths of the replica's devices, which every cell's tail and
+    # lower devices share: the narrow-width effect moves V_GS by a few
+    # millivolts, which the cold tail has no room for.
+    variable replica_fingers {upper 2.0 lower 1.5 tail 3.0}
 }
 
 # The library's values from sizes/library.tcl, read once.
@@ -48,15 +53,14 @@ proc mcml::standin {} {
     set tail_length [dict get $library tail length]
     set tail_width [expr {$current / [dict get $library tail density]}]
 
-    # fingers as wide as the buffer's, since the narrow-width effect moves
-    # V_GS by a few millivolts and the cold tail has little to spare
+    variable replica_fingers
     set devices [load_chain fixture_load fixture_y fixture_vdd fixture_vdd [dict get $replica load]]
     lappend devices \
         [replica_device fixture_upper fixture_y fixture_vdd fixture_cs \
-            [expr {$current / [dict get $replica upper]}] $length 2.0] \
+            [expr {$current / [dict get $replica upper]}] $length [dict get $replica_fingers upper]] \
         [replica_device fixture_lower fixture_cs fixture_sh fixture_nt \
-            [expr {$current / [dict get $library lower density]}] $length 1.5] \
-        [replica_device fixture_tail fixture_nt VN VSS $tail_width $tail_length 3.0]
+            [expr {$current / [dict get $library lower density]}] $length [dict get $replica_fingers lower]] \
+        [replica_device fixture_tail fixture_nt VN VSS $tail_width $tail_length [dict get $replica_fingers tail]]
     set part [dict get $library shifter]
     lappend devices \
         [mos fixture_follower sg13_lv_nmos fixture_vdd fixture_vdd fixture_sh VSS [dict get $part follower]] \
@@ -76,7 +80,7 @@ proc mcml::standin {} {
         "cfixture_amp fixture_amp 0 1p" \
         "rfixture_amp fixture_amp 0 1meg" \
         "bfixture_source fixture_vdd VN i = [format_um $current] * (1 + tanh(v(fixture_amp)))" \
-        [device_line [replica_device fixture_diode VN VN VSS $tail_width $tail_length 3.0]]
+        [device_line [replica_device fixture_diode VN VN VSS $tail_width $tail_length [dict get $replica_fingers tail]]]
     return "[join $lines \n]\n"
 }
 

@@ -7,7 +7,9 @@ namespace eval mcml::sizes {}
 # required: the device names that the cell needs
 proc mcml::sizes::read {path required} {
     set result [evaluate $path [dict create devices {} file $path] \
-        {device take_device load take_load current take_current swing take_swing provisional take_provisional}]
+        {device take_device load take_load current take_current swing take_swing provisional take_provisional
+         required take_required pair_length take_pair_length shortfall take_shortfall binding take_binding
+         measured take_measured floor take_floor}]
 
     foreach name $required {
         if {![dict exists $result devices $name]} {
@@ -47,8 +49,14 @@ proc mcml::sizes::evaluate {path result handlers} {
     return $result
 }
 
+# Whether a text is a finite number: 'string is double' also takes nan and
+# inf, which ngspice prints for a measurement that failed.
+proc mcml::sizes::finite {value} {
+    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
+}
+
 proc mcml::sizes::number {what value} {
-    if {![string is double -strict $value] || $value <= 0} {
+    if {![mcml::sizes::finite $value] || $value <= 0} {
         error "$what must be a positive number, not '$value'"
     }
     return $value
@@ -277,6 +285,105 @@ proc mcml::sizes::check_lower {sizes name library} {
     set wanted [expr {[dict get $sizes current] * 1e6 / [dict get $library lower density]}]
     if {abs($width - $wanted) > 0.01 * $wanted} {
         error "sizes: [dict get $sizes file]: the $name device is $width um wide, not [format %.3g $wanted] um for [dict get $sizes current] A at [dict get $library lower density] uA/um"
+    }
+}
+
+# The sizing loop's record: the required delay in ps and where it came from.
+proc mcml::sizes::take_required {resultVar value args} {
+    upvar 1 $resultVar result
+    once result required
+    number "required delay" $value
+    if {$args ne "given"} {
+        set values [pairs "required" [lrange $args 0 end] {floor at margin}]
+        number "floor" [dict get $values floor]
+        if {![mcml::sizes::finite [dict get $values margin]] || [dict get $values margin] < 0} {
+            error "the margin must be a number of at least 0, not '[dict get $values margin]'"
+        }
+    }
+    dict set result sizing required [concat [list $value] $args]
+}
+
+# The pair length, and whether the loop shortened it (Section 3.4 of the thesis).
+proc mcml::sizes::take_pair_length {resultVar length word shortened} {
+    upvar 1 $resultVar result
+    once result pair_length
+    number "pair length" $length
+    if {$word ne "shortened" || $shortened ni {yes no}} {
+        error "pair_length takes 'LENGTH shortened yes|no', not '$word $shortened'"
+    }
+    dict set result sizing pair_length [dict create length $length shortened $shortened]
+}
+
+# How far the cell's delay lies above its required delay, in ps.
+proc mcml::sizes::take_shortfall {resultVar value} {
+    upvar 1 $resultVar result
+    once result shortfall
+    if {![mcml::sizes::finite $value] || $value < 0} {
+        error "shortfall must be a number of at least 0, not '$value'"
+    }
+    dict set result sizing shortfall $value
+}
+
+proc mcml::sizes::take_binding {resultVar figure condition value limit} {
+    upvar 1 $resultVar result
+    once result binding
+    foreach number [list $value $limit] {
+        if {![mcml::sizes::finite $number]} {
+            error "binding takes a figure, a condition and two numbers, not '$value $limit'"
+        }
+    }
+    dict set result sizing binding [list $figure $condition $value $limit]
+}
+
+proc mcml::sizes::take_measured {resultVar condition args} {
+    upvar 1 $resultVar result
+    if {[llength $args] % 2 || ![llength $args]} {
+        error "measured $condition takes figure value pairs"
+    }
+    foreach {key value} $args {
+        if {![mcml::sizes::finite $value]} {
+            error "measured $condition: $key is '$value', not a number"
+        }
+    }
+    if {[dict exists $result sizing measured $condition]} {
+        error "measured $condition is given twice"
+    }
+    dict set result sizing measured $condition $args
+}
+
+proc mcml::sizes::take_floor {resultVar length word density args} {
+    upvar 1 $resultVar result
+    number "floor length" $length
+    if {$word eq "none"} {
+        # no density met the other constraints: the constraint, condition, value and limit
+        if {[llength $args] != 3} {
+            error "floor $length none takes a figure, a condition and two numbers"
+        }
+        foreach value [lrange $args 1 2] {
+            if {![mcml::sizes::finite $value]} {
+                error "floor $length none: '$value' is not a number"
+            }
+        }
+        dict set result sizing floor $length [dict create density "" broken [concat [list $density] $args]]
+        return
+    }
+    if {$word ne "density"} {
+        error "floor takes 'LENGTH density D CONDITION PS ...', not '$word'"
+    }
+    number "floor density" $density
+    if {[llength $args] % 2 || ![llength $args]} {
+        error "floor $length takes condition value pairs"
+    }
+    foreach {key value} $args {
+        number "floor at $key" $value
+    }
+    dict set result sizing floor $length [dict create density $density floors $args]
+}
+
+proc mcml::sizes::once {resultVar key} {
+    upvar 1 $resultVar result
+    if {[dict exists $result sizing $key]} {
+        error "$key is given twice"
     }
 }
 

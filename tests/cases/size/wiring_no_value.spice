@@ -1,0 +1,4 @@
+* an extracted netlist whose capacitor has no value
+.subckt cell A Y VSS
+C0 Y VSS
+.ends

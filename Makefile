@@ -77,10 +77,21 @@ build/sizes/%.tcl: $$(if $$(wildcard sizes/$$*.tcl),build/extracted/$$*.spice) c
 	mkdir -p build/sizes
 	tclsh scripts/size_cell.tcl . signoff/sg13g2_mcml.toml $* $@
 
-# Size every drawn cell anew and put the sizes in sizes/; the layouts and
-# views that follow them are rebuilt by the next make.
-sizes: $(BUILT_SIZES)
-	cp $(BUILT_SIZES) sizes/
+# Size every drawn cell anew and put the sizes in sizes/, round by round:
+# each round's layout gives the wiring of the next, until no cell's sizes
+# move. From no sizes at all the first round goes without wiring.
+SIZE_ROUNDS := 6
+sizes:
+	@for round in $$(seq $(SIZE_ROUNDS)); do \
+	    $(MAKE) --no-print-directory $(BUILT_SIZES) || exit 1; \
+	    moved=0; \
+	    for cell in $(CELLS); do \
+	        cmp -s build/sizes/$$cell.tcl sizes/$$cell.tcl || { cp build/sizes/$$cell.tcl sizes/; moved=1; }; \
+	    done; \
+	    if [ $$moved = 0 ]; then echo "sizes: no cell moved in round $$round"; exit 0; fi; \
+	    $(MAKE) --no-print-directory $(BUILT_CDL) && cp $(BUILT_CDL) cdl/ || exit 1; \
+	done; \
+	echo "sizes: still moving after $(SIZE_ROUNDS) rounds"; exit 1
 
 # Liberty of every corner and the Verilog models, from the extracted cells
 build/characterise.done: $(EXTRACTED) $(BUILT_LEF) $(CELLS:%=cells/%.tcl) sizes/library.tcl \

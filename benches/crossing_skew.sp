@@ -21,7 +21,9 @@ cy100 y100 VSS 100f
 cyn100 yn100 VSS 100f
 
 .control
-tran 1p 30n
+* At slow_1p08V_125C steps of 5 and 2 ps give the same skews within 0.01 ps, and
+* 0.24 ps at most from those of a 1 ps step, which takes five times as long.
+tran 5p 30n
 
 * input levels, 50% points and crossings
 let a = v(A)

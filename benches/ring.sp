@@ -26,8 +26,9 @@ xinv5 i1 i5 VDD_INV VSS sg13g2_inv_1
 .ic v(r1)={vdd - swing} v(r1_n)={vdd} v(i1)=0
 
 .control
-* The inverter ring needs about 40 ns, at a step fine enough for its edges.
-tran 5p 40n
+* The inverter ring needs its start and eleven periods of at most 0.4 ns, at a step fine
+* enough for its edges; the mcml ring runs along at that step, so the run stops there.
+tran 5p 15n
 
 * inverter ring: mid-supply crossings of the third stage
 let half = v(VDD)[0] / 2

@@ -70,23 +70,24 @@ proc mcml_buf_1::pair_strips {x size} {
     set pitch [expr {[dict get $size l] + 0.38}]
     set strips {}
     for {set j 0} {$j <= 2 * [dict get $size nf]} {incr j} {
-        lappend strips [expr {$x + 0.15 + $j * $pitch}]
+        lappend strips [mcml::snap [expr {$x + 0.15 + $j * $pitch}]]
     }
     return $strips
 }
 
-# The pair strip on which the Y load chain starts: the first from strip 4 on
+# Where the Y load chain starts: on the first pair strip from strip 4 on
 # that leaves room for the Y_N chain, which runs left from one load pitch
-# before it.
-proc mcml_buf_1::load_strip {strips segments} {
+# before it, or right of the pair when none does, where the output joins
+# are drawn out to meet the chains.
+proc mcml_buf_1::load_start {strips segments} {
     variable load_pitch
     variable load_edge
     for {set k 4} {$k < [llength $strips]} {incr k} {
         if {[lindex $strips $k] - $segments * $load_pitch >= $load_edge - 1e-6} {
-            return $k
+            return [lindex $strips $k]
         }
     }
-    error "mcml_buf_1: the pair is too narrow to carry two chains of $segments load segments"
+    return [mcml::snap [expr {$load_edge + $segments * $load_pitch}]]
 }
 
 proc mcml_buf_1::layout {} {
@@ -101,8 +102,8 @@ proc mcml_buf_1::layout {} {
     set pair_x 3.05
     set pair_size [dict get $device pair]
     set strips [pair_strips $pair_x $pair_size]
-    set load_start [load_strip $strips [dict get $load segments]]
-    set y_last [expr {[lindex $strips $load_start] + ([dict get $load segments] - 1) * $load_pitch}]
+    set y_x [load_start $strips [dict get $load segments]]
+    set y_last [expr {$y_x + ([dict get $load segments] - 1) * $load_pitch}]
     set follower_size [dict get $shifter_size follower]
     set follower_width [mcml::mos_width [dict get $follower_size nf] [dict get $follower_size l]]
     set sh_x [mcml::snap [expr {0.50 + $follower_width + 0.30}]]
@@ -210,9 +211,20 @@ proc mcml_buf_1::layout {} {
     if {$rppd_y + [mcml::rppd_height [dict get $load l]] > $height - 0.15 - 0.45 + 1e-6} {
         error "mcml_buf_1: the loads do not fit under the VDD ring"
     }
-    set y_x [mcml::strip_x $pair $load_start]
-    if {abs($y_x - [lindex $strips $load_start]) > 0.006} {
-        error "mcml_buf_1: pair strip $load_start lies at $y_x, not at [lindex $strips $load_start]"
+    if {$y_x < [lindex [dict get $pair strips] end]
+            && ![llength [lmap x [dict get $pair strips] {expr {abs($x - $y_x) < 0.006 ? $x : [continue]}}]]} {
+        error "mcml_buf_1: the Y chain starts at $y_x, on no strip of the pair"
+    }
+    set y_n_x [expr {$y_x - $pitch}]
+    set joins {}
+    if {$y_n_x + 0.155 > [lindex [dict get $pair a_join_rect] 2]} {
+        lassign [dict get $pair a_join_rect] - y0 x1 y1
+        lappend joins [list $x1 $y0 [expr {$y_n_x + 0.155}] $y1]
+        mcml::rect m2 {*}[lindex $joins end]
+    }
+    if {$y_x + 0.155 > [lindex $y_pin 2]} {
+        set y_pin [lreplace $y_pin 2 2 [expr {$y_x + 0.155}]]
+        mcml::rect m1 {*}$y_pin
     }
     mcml::via1 $y_x $y_y
     set lines {}
@@ -231,7 +243,7 @@ proc mcml_buf_1::layout {} {
         A   [list m1 $a_pin] \
         A_N [list m1 $a_n_pin] \
         Y   [list m1 $y_pin m2 [lindex $lines 0]] \
-        Y_N [list m1 $y_n_pin m2 [dict get $pair a_join_rect]] \
+        Y_N [concat [list m1 $y_n_pin m2 [dict get $pair a_join_rect]] [join [lmap join $joins {list m2 $join}]]] \
     ]
     foreach {name pieces} $shapes {
         foreach {layer shape} $pieces {

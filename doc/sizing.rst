@@ -50,8 +50,10 @@ The sizes file records the required delay and where it came from, the pair lengt
 A cell with a shortened pair states it here and in its datasheet entry.
 
 ``make sizes`` writes sizes/CELL.tcl for every drawn cell, and ``make views`` runs the same loop into build/sizes, where the sign-off compares it with the committed file.
-For a cell with no sizes yet there is no layout, so its first run goes without wiring and a second run after ``make views`` takes it in.
-A change of the load grid or the wiring can move the point, so after a change we run ``make sizes`` and ``make views`` until the committed sizes stop moving.
+The wiring depends on the layout, which depends on the sizes, so ``make sizes`` goes in rounds: each round sizes every cell with the wiring of the last round's layout, and it stops when no cell's sizes move, or fails after six rounds.
+A cell with no sizes yet has no layout, so its first round goes without wiring.
+When the pair is too narrow to carry both load chains above it, the layout starts the chains right of the pair and draws the output joins out to them.
+From no sizes, ``make sizes`` passed through 7.5 µA (no wiring), 15 µA and 22.5 µA twice before it stopped on the committed sizes; the two smaller layouts on the way were extracted and matched their schematics in ``signoff extract``, but only the committed one is checked by DRC.
 
 mcml_buf_1
 ----------
@@ -117,7 +119,7 @@ Shortening therefore buys about a third of the delay, and only with a shift made
 Against the kit's inverter
 --------------------------
 
-The stage delay of the library is the ring period over ten, from ``python3 scripts/stack_study.py stage`` on the extracted buffer (``sizes/stage_delay.tcl``), and the ring bench runs the extracted sg13g2_inv_1 beside it:
+The stage delay of the library is the ring period over ten, from ``python3 scripts/stack_study.py stage`` on the extracted buffer (``sizes/stage_delay.tcl``), and the ring bench runs a ring of the kit's sg13g2_inv_1, as the sign-off extracts it, beside the buffer's:
 
 =================  ======================  =====================  =====
 condition          mcml_buf_1 stage (ps)   sg13g2_inv_1 stage     ratio
@@ -128,7 +130,7 @@ slow_1p08V_m40C    857.1                   38.7             22.1
 fast_1p32V_m40C    741.9                   15.6                47.6
 =================  ======================  =====================  =====
 
-The inverter's stage comes from the same ring bench in the sign-off run, timed at mid-supply.
+The inverter's stage is timed at mid-supply, in the sign-off run (``inv_stage_ps`` of the ring bench).
 The loop's delay at the chosen point is 1.5 to 5.2% under the ring's stage delay; the loop lumps the wiring to VSS and times one pair of edges instead of a free-running ring.
 
 So the rules put the buffer 22 to 48 times slower than the kit's inverter, 25.5 times at slow_1p08V_125C.

@@ -32,7 +32,7 @@ Until then the open items stand in signoff/pending, a row each with its reason.
     make         # build the library from source and run the sign-off
     make test    # run the tests
 
-`make sizes` sizes every drawn cell anew with the sizing loop and writes sizes/CELL.tcl (doc/sizing.rst); `make views` runs the same loop into build/sizes, and the sign-off checks that the committed sizes are the ones it writes.
+`make sizes` sizes every drawn cell anew with the sizing loop and writes sizes/CELL.tcl (doc/sizing.rst), in rounds until the sizes no longer move with the wiring of their own layout; `make views` runs the same loop into build/sizes, and the sign-off checks that the committed sizes are the ones it writes.
 `make views` builds the cells and their views without the sign-off. It runs `signoff extract` on each cell and characterises the extracted netlists on every core (`MCML_JOBS=N` sets fewer), printing the number of ngspice runs and their time.
 `make accuracy` checks every grid point of the rebuilt Liberty files against single edges that `scripts/liberty_check.py` simulates at a fine step (doc/characterisation.rst); the tests run the same check at three points of every corner.
 `make block` places and routes the block of every drawn row cell with OpenROAD (doc/block.rst), and stops when OpenROAD finds a cell's LEF and Liberty pins unequal.

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed once before any design work (findings R1 to R10), and a second reading of the plan and the specification found four more cases (C1 to C4).
-The review of the first frame and cell found D1 to D3, a later reading E1 to E6, the review of the stack study's choice F1 to F5, the review of the plan's change after it G1 to G5, and two probes beside that review H1 to H3.
+The review of the first frame and cell found D1 to D3, a later reading E1 to E6, the review of the stack study's choice F1 to F5, the review of the plan's change after it G1 to G5, two probes beside that review H1 to H3, and the review of the operating-point change J1 to J4.
 This table keeps each finding with the case that fails, how bad it is, what was done about it, and the test or run that covers it.
 A finding that nothing covers yet names its row on ``signoff/pending``.
 
@@ -14,6 +14,7 @@ Runs named below:
 * ``scripts/run_deck.sh benches/study/follower_settle.sp``, the buffer's follower alone at ss, 1.08 V, driving one series-device gate, at the buffer's sink current (1.8 µA) and at 0.45·I_S (22.5 µA).
 * ``python3 scripts/stack_study.py windows``, ``shifters``, ``tied``, ``standin`` and ``stage``, the stack study at held current (``doc/stack.rst``).
 * ``make sizes``, the sizing loop on every drawn cell, and ``tclsh scripts/size_floor.tcl``, one floor by the same measure (``doc/sizing.rst``).
+* ``python3 scripts/operating_point.py map`` and ``decide``, the operating-point study at held current, with ``scripts/shift_schemes.py`` and ``scripts/divider_probe.py`` (``doc/stack.rst``).
 
 The figures of C1 and D1 to D3 came from the first three decks on the buffer before the stack study (commit 9c5e144), with its follower and a 0.35 V swing; the decks now read the redrawn buffer and give other numbers.
 
@@ -283,3 +284,39 @@ H1 belongs to the stand-in and mcml_bias and enters here; H2 and H3 belong to th
      - blocks the library
      - The stand-in and mcml_bias are shown to have one operating point at every condition, started from all nodes at 0 V; the bias bench includes the power-up at ss, −40 °C.
      - the stand-in bounds its amplifier's current at twice the replica's, as mcml_bias's PMOS source will, and ``scripts/stack_study.py standin`` shows one crossing of the open loop and a power-up from 0 V that ends at the operating point at every condition; ``tests/test_standin.py`` runs that check at ss, −40 °C and keeps the H1 shifter as a case that it must refuse. mcml_bias's own bench is not built: ``unbuilt:cell:mcml_bias``
+
+Review of the operating-point change
+------------------------------------
+
+The sized buffer showed what the rules cost at 0.30 V and 2·Lmin, and the plan changed: the swing, the pair length and the shift are chosen together by an operating-point study, the shift has to follow the two-level window, and a mismatch row at the slow hot corner was added.
+One fresh reading of the change, with small threshold runs, found J1 to J4, and the operating-point study (``doc/stack.rst``, "The operating point") covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - J1
+     - The study picks a short pair while the buffer, sized before the latch at its own floor, stays at 0.26 µm, where its threshold at its operating point is 375 to 399 mV at three sign-off corners, so the loop finds no point that meets the threshold rule at a wider swing and ``make`` stops. A lower pair at 0.26 µm is an input device too and fails by as much.
+     - blocks the library
+     - The pair length is a library value for every input pair and the series device, chosen once by Section 3.4 at the divider latch's required delay; combinational cells take the latch's stage delay.
+     - ``python3 scripts/operating_point.py map`` measures each swing at one length for the upper pair, the lower pair and the series device, and runs the sizing loop's floor with the library's pair length moved, so that the loop's series device takes it too. ``decide`` picks one length for the library. The length as a value of ``sizes/library.tcl`` that ``mcml::size`` reads for every cell is not built: ``unbuilt:review:J1``
+   * - J2
+     - The threshold rule's pass depends on an unstated convention: at 0.40 V and 0.18 µm the threshold is 351 to 357 mV at ff, 1.32 V, 125 °C yet passes at the four sign-off corners, and the margin at 0.13 µm is 10 to 15 mV before the swing's own spread.
+     - wrong results
+     - The threshold is the model's, of the ON device at its own operating point, at all nine conditions and for every input pair; ΔV at its largest (the bias cell's allowed error included) plus three standard deviations of the pair's threshold mismatch must stay below it.
+     - ``operating_point.py map`` takes that margin for the upper and the lower ON device at the nine conditions, with the 5% of ``bias_swing_error`` and the mismatch from 30 samples, and only points that keep it are ranked. Today's lower pair (the buffer's series device) misses it by 24 mV at ff, 1.32 V, 125 °C, and 0.40 V misses it at every length. ``tests/test_operating_point.py`` fails a pair 0.1 mV past its margin, picks the least margin in both orders and checks the sampled spread against the kit's area term. The bench for every input pair inside the sign-off is not built: ``unbuilt:review:J2``
+   * - J3
+     - At 0.40 V and 0.13 µm the cold slow window tops out at 305 mV, while an sg13_lv_nmos follower at L = 1 µm shifts 0.44 V at 1 µA/µm and 0.30 V only at 0.005 µA/µm, and a gate-only bias line sets only its current.
+     - wrong results
+     - The plan names an upward term: an NMOS then a PMOS follower with an I·R between them, or a level line with its own drop and current budget.
+     - ``python3 scripts/operating_point.py decide`` runs ten schemes of ``scripts/shift_schemes.py`` at the two best points. At 0.35 V and 0.13 µm the follower SW48 shifts 227 to 393 mV and leaves the tail −22 mV at ss, 1.08 V, −40 °C; the NMOS-then-PMOS family (NIP) keeps the stack's rows but its sink leaves saturation at ss, 1.08 V; the schemes whose level comes from a line hold every row, and LINEC140 (an NMOS follower, an I·R rise carried by a PMOS source whose gate is the level line, and a coupling cap_cmim for the edge) also settles within 0.61 of a stage at 147 µA a pair and 39 fF of pin load. ``python3 scripts/shift_schemes.py line`` shows one operating point of each line at the nine conditions and a power-up at ss, 1.08 V, −40 °C that ends there. mcml_bias's own line is not built: ``unbuilt:cell:mcml_bias``
+   * - J4
+     - The change read as if shortening reached 4.5 GHz, while the probe under every rule reached 2.0 GHz at 0.40 V and 0.13 µm, and a latch output carries about twice the one-level probe's load.
+     - wrong results
+     - The toggle row stays pending for rule-sized cells, and points are ranked by a schematic divider's toggle rate at both slow corners as well as by the one-level stage.
+     - ``decide`` ranks the points that hold every rule by the buffer's floor and runs the schematic divider (``scripts/divider_probe.py``, 64 cycles with every half-cycle at 0.9·ΔV, 5 fF per wire) at both slow corners: 0.6 GHz at 0.35 V and 0.13 µm with LINEC140 on the clock, 0.125 and 0.15 GHz for today's library. ``tests/test_divider_probe.py`` fails a half-cycle at 0.899·ΔV, a missed and an extra toggle and a short or garbled waveform, and picks the highest passing frequency in both orders. The divider cell and its toggle bench are not built: ``sg13g2_mcml:spec:toggle``

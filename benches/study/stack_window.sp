@@ -1,4 +1,4 @@
-* two-level stack against an ideal shift of its lower inputs at held current: tail and lower ON headroom, and the upper pair's gain at its crossing (template for scripts/stack_study.py windows)
+* two-level stack against an ideal shift of its lower inputs at held current: tail and lower ON headroom, the upper pair's gain at its crossing and the threshold of each ON device (template for scripts/stack_study.py windows)
 .options itl1=300 itl2=200
 .include @ROOT@/benches/study/replica.inc
 
@@ -48,6 +48,7 @@ save all
 + @n.xtail.nsg13_lv_nmos[vds] @n.xtail.nsg13_lv_nmos[vdss] @n.xtail.nsg13_lv_nmos[ids]
 + @n.xlower_on.nsg13_lv_nmos[vds] @n.xlower_on.nsg13_lv_nmos[vdss]
 + @n.xupper_on.nsg13_lv_nmos[vds] @n.xupper_on.nsg13_lv_nmos[vdss] @n.xupper_on.nsg13_lv_nmos[ids]
++ @n.xupper_on.nsg13_lv_nmos[vth] @n.xlower_on.nsg13_lv_nmos[vth]
 dc vshift 0 0.7 5m
 
 let shift_v = v(VDD) - v(lower_on)
@@ -56,12 +57,14 @@ let lower_on_mv = 1000 * (@n.xlower_on.nsg13_lv_nmos[vds] - @n.xlower_on.nsg13_l
 let upper_on_mv = 1000 * (@n.xupper_on.nsg13_lv_nmos[vds] - @n.xupper_on.nsg13_lv_nmos[vdss])
 let steering = @n.xupper_on.nsg13_lv_nmos[ids] / @n.xtail.nsg13_lv_nmos[ids]
 let tail_ua = 1e6 * @n.xtail.nsg13_lv_nmos[ids]
+let vth_upper_mv = 1000 * @n.xupper_on.nsg13_lv_nmos[vth]
+let vth_lower_mv = 1000 * @n.xlower_on.nsg13_lv_nmos[vth]
 let gain = ((v(xgain_plus.Y) - v(xgain_plus.Y_N)) - (v(xgain_minus.Y) - v(xgain_minus.Y_N))) / 0.020
 
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata window.txt shift_v tail_mv lower_on_mv upper_on_mv steering tail_ua gain
+wrdata window.txt shift_v tail_mv lower_on_mv upper_on_mv steering tail_ua gain vth_upper_mv vth_lower_mv
 
 .endc
 .end

@@ -114,7 +114,6 @@ class DesignPoint:
     pair_length: float
     density: float
     lower_density: float | None = None
-    current: float = I_S
 
     @property
     def lower(self):
@@ -122,27 +121,26 @@ class DesignPoint:
 
     @property
     def pair_width(self):
-        return self.current * 1e6 / self.density
+        return I_S * 1e6 / self.density
 
     @property
     def lower_width(self):
-        return self.current * 1e6 / self.lower
+        return I_S * 1e6 / self.lower
 
     @property
     def tail_width(self):
-        return self.current * 1e6 / TAIL_DENSITY
+        return I_S * 1e6 / TAIL_DENSITY
 
     @property
     def label(self):
-        held = "" if self.current == I_S else f"_i{self.current * 1e6:g}"
         return (f"dv{self.swing:.2f}_l{self.pair_length:.2f}_d{self.density:g}_"
-                f"lower{self.lower:g}{held}").replace(".", "p")
+                f"lower{self.lower:g}").replace(".", "p")
 
     def parameters(self):
         def fingers(width, part):
             return str(max(1, math.ceil(width / FINGERS[part] - 1e-9)))
 
-        return {"swing": f"{self.swing:g}", "i_s": f"{self.current * 1e6:g}u",
+        return {"swing": f"{self.swing:g}", "i_s": f"{I_S * 1e6:g}u",
                 "pair_w": f"{self.pair_width:g}u", "lower_w": f"{self.lower_width:g}u",
                 "pair_l": f"{self.pair_length:g}u",
                 "tail_w": f"{self.tail_width:g}u", "tail_l": f"{TAIL_LENGTH:g}u",

@@ -38,7 +38,7 @@ One run per grid point carries both edges: the input pair rises at t1 and falls 
    * - ``internal_power``
      - energy from VDD over the edge's window, less the static power over the same window, less C·VDD² for the two loaded wires
 
-Charges and supply energy are integrated from half a ramp before each edge, in the flat part of the input, and never from the ramp's first breakpoint (see the pin-capacitance move below).
+Charges and supply energy are integrated from half a ramp before each edge, in the flat part of the input, and never from the ramp's first breakpoint (see Accuracy below).
 
 MCML draws the same current in every state, so the supplies give almost no energy per edge beyond the static power.
 A power tool adds C·VDD²/2 for each output wire and edge from the net capacitance, which MCML never draws.
@@ -51,7 +51,18 @@ OpenROAD warns (ORD-2001 or ORD-2002) when a cell's LEF and Liberty pins differ,
 Grids, windows and time step
 ----------------------------
 
-Grids are 5 × 5: input slews of 20, 50, 100, 200 and 300 ps and loads of 5, 10, 25, 50 and 100 fF.
+Grids are 7 slews by 5 loads: input slews of 20, 100, 300, 500, 750, 1500 and 3500 ps and loads of 5, 10, 25, 50 and 100 fF.
+The slews reach past the cell's own output transition at its largest load, because in a path the next MCML cell sees that transition.
+mcml_buf_1 gives up to 3.37 ns at 100 fF and a 3.5 ns input (rise at slow_1p08V_125C), and 2.70 to 3.12 ns at the other corners, while it gives 0.76 ns at 5 fF and 1.85 to 2.31 ns when it drives one mcml_buf_1.
+``default_max_transition`` is the largest slew and ``max_capacitance`` the largest load.
+The characteriser stops when an output transition anywhere in the grid lies past the largest slew, since STA would then extrapolate the next cell's tables.
+
+The points between follow the bend of the delay.
+At light loads the delay falls as the input slew grows, down to 0.5 to 1 ns, and then rises slowly (at 25 fF, typical: 771 ps at 20 ps, 558 ps at 500 ps and 638 ps at 3.5 ns).
+We chose the seven slews from a sweep of twelve (20, 100, 200, 300, 500, 750, 1000, 1500, 2000, 2500, 3000 and 3500 ps) at every corner, run with ``mcml::characterise::slews`` set to those values (252 ngspice runs).
+Linear interpolation between the seven lies within 2.2% of every delay of the sweep and within 17% of every transition.
+The transitions vary most at light loads between 0.75 and 1.5 ns, where the next stage's delay moves by about 0.03 ns per ns of its input slew, so such an error moves that delay by a few picoseconds.
+
 Before the grid runs, two calibration runs per corner put one edge at the largest slew into the smallest and the largest load, in a 20 ns window, and measure the time the output pair takes to settle within 0.5% of ΔV.
 Each grid run then leaves 1.5 times that settling time, taken linearly in the load, between its edges and after the second one.
 Every grid run checks that both output wires sit within 0.5% of ΔV of their static levels before each edge and at its end, and the build fails on the first run that does not.
@@ -60,34 +71,12 @@ A run that ngspice cannot finish, or that prints a figure that is missing or not
 The largest time step is bounded by the output edge: it is 1/200 of the time the run leaves for the edge, and at most 50 ps.
 At the first grid point, where the pin capacitances are taken, it is also at most 1/40 of the input ramp, because the pin's charge flows during the ramp.
 The runs use ngspice's trapezoidal integration.
-With Gear integration at the same step, the delay at 20 ps and 5 fF came out 0.8% long (189.8 ps against 188.3 ps at a 9.9 ps step), while the trapezoidal rule gave 0.25%.
-Before this bound the step was at most 50 ps or 1/100 of the window, which put the light-load delays up to 4.6% high (the figures under Accuracy).
+Gear integration at the same step put the delay at 20 ps and 5 fF 0.8% long where the trapezoidal rule gave 0.25% (on the buffer of commit 24d2c6b).
 
 The runs go in parallel, one ngspice process with one thread each, in its own folder under ``build/characterise/``, as many at once as ``nproc`` gives (``MCML_JOBS=N`` sets fewer).
 Every run folder gets the kit's .spiceinit with ``set num_threads=1`` in front, because the kit's own leaves ngspice at two OpenMP threads whose spinning stalls every run once the cores are full.
-For mcml_buf_1 at four corners, ``MCML_JOBS=N tclsh scripts/characterise.tcl . signoff/sg13g2_mcml.toml OUT`` on this machine gave:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18 18
-
-   * - step bound
-     - ngspice runs
-     - ngspice seconds
-     - wall time, 8 jobs
-     - wall time, 2 jobs
-   * - before: 50 ps or 1/100 of the window, Gear
-     - 112
-     - 69 to 71
-     - 10 s
-     - 36 s
-   * - now: 1/200 of the edge, trapezoidal
-     - 112
-     - 92 to 102
-     - 15 s
-     - 47 s
-
-That is about 25 ngspice seconds per cell and corner, so 16 cells stay well inside the budget of 20 core-minutes per corner.
+For mcml_buf_1 at four corners, ``MCML_JOBS=N tclsh scripts/characterise.tcl . signoff/sg13g2_mcml.toml OUT`` took 152 ngspice runs and 219 to 239 ngspice seconds, 38 s on 8 jobs and 111 s on 2.
+That is about 60 ngspice seconds per cell and corner, so 16 cells stay inside the budget of 20 core-minutes per corner.
 
 The Verilog model gives x on both output wires while any input pair has two equal wires, and the function otherwise.
 Its specify block takes the delays of the typical corner at 100 ps and 25 fF.
@@ -102,66 +91,88 @@ A crossing happens at the same instant whatever the wires are called, so without
 Each run starts at 1/100 of the edge (delay plus transition from the table) and halves the step until halving moves no delay, and at the capacitance point no input charge, by more than 0.1%, at most four times.
 Delays and transitions must agree within 1% and pin capacitances within 2%.
 
-By default it runs three points at every corner, the light load at a middle slew (100 ps, 5 fF), the shortest slew at the light load (20 ps, 5 fF), which is also the capacitance point, and the heaviest point (300 ps, 100 fF), with both edges of every arc.
-``tests/test_liberty_check.py`` runs that on the committed Liberty files and the freshly extracted cell (208 figures from 24 runs, about 10 s on 8 cores).
+By default it runs three points at every corner, the light load at a short slew (100 ps, 5 fF), the shortest slew at the light load (20 ps, 5 fF), which is also the capacitance point, and the heaviest point (3.5 ns, 100 fF), with both edges of every arc.
+``tests/test_liberty_check.py`` runs that on the committed Liberty files and the freshly extracted cell (208 figures from 24 runs).
 ``make accuracy`` runs it at every grid point of the rebuilt Liberty files (``--points all``).
-The whole grid took 200 runs for 1616 figures, 77 s on 6 jobs (``MCML_JOBS=6 python3 scripts/liberty_check.py signoff/sg13g2_mcml.toml OUT --points all``), once on the Liberty files of commit 3e795ea (``--lib-dir``) and once on today's:
+The whole grid took 280 runs for 2256 figures (``MCML_JOBS=3 python3 scripts/liberty_check.py signoff/sg13g2_mcml.toml OUT --points all --lib-dir build/lib``, 296 s on 3 jobs), and none lay outside its limit.
+The largest differences, table less run over run, were:
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 28 24 24 24
 
    * - corner
-     - delay before
-     - delay now
-     - transition before
-     - transition now
-     - pin capacitance before
-     - pin capacitance now
+     - delay
+     - transition
+     - pin capacitance
    * - typ_1p20V_25C
-     - +4.63%
-     - +0.21%
-     - +4.36%
-     - +0.14%
-     - −11.38%
-     - −0.02%
+     - +0.37% (fall, 100 ps, 10 fF)
+     - +0.34% (fall, 100 ps, 5 fF)
+     - +0.01%
    * - slow_1p08V_125C
-     - +3.90%
-     - +0.22%
-     - +3.13%
-     - +0.16%
-     - −5.40%
-     - −0.03%
+     - +0.36% (fall, 100 ps, 5 fF)
+     - +0.38% (fall, 100 ps, 5 fF)
+     - +0.01%
    * - slow_1p08V_m40C
-     - +3.87%
-     - +0.21%
-     - +4.59%
-     - +0.14%
-     - −10.56%
-     - −0.05%
+     - +0.34% (fall, 100 ps, 5 fF)
+     - +0.32% (fall, 500 ps, 5 fF)
+     - −0.01%
    * - fast_1p32V_m40C
-     - +4.30%
-     - +0.22%
-     - +7.11%
-     - +0.15%
-     - −11.90%
-     - −0.03%
+     - +0.40% (rise, 100 ps, 5 fF)
+     - +0.36% (fall, 300 ps, 5 fF)
+     - +0.01%
 
-Each figure is the largest difference at that corner, table less run over run.
-Before, 510 of 1616 figures lay outside their limit, all at light loads; now none does.
-The worst delay before was at 100 or 200 ps and 5 fF, where a 50 ps step covers a fifth of the output edge.
-
-The pin-capacitance move of the routed-block change (A's fall capacitance at slow_1p08V_125C went from 21.8 to 23.6 fF, and at typical the other way, though neither A's net nor its devices changed) was our measurement's.
-Both builds extract net A at 2.335 fF and give the same charge at a 0.25 ps step (24.33 fF at slow_1p08V_125C, 24.04 fF at typical).
-The charge was integrated from the breakpoint at the start of the input ramp, and whether ngspice's ``meas ... integ`` kept the ramp's first step there depended on the last bit of that time.
-The layout change moved the coupling of Y to Y_N by a few attofarads, which moved the calibrated window and the step by about 1.5 ps and flipped that rounding.
-The first step carries about 160 µA at slow_1p08V_125C, so losing it costs 0.55 fC (1.8 fF), and a 47 ps step over a 33 ps ramp lost another 3%.
-The integrals now start in the flat part before each edge and the ramp bounds the step at the capacitance point, so rise and fall capacitance of A agree (24.04 fF at typical) and both lie within 0.05% of the fine runs.
+Pin capacitances come from charges integrated from the flat part before each edge.
+Integrating from the ramp's first breakpoint made the result depend on whether ngspice's ``meas ... integ`` kept the first step there, which moved A's capacitance by up to 8% between two builds of the same net.
 
 The sign check is tested with a deliberate bug, ``tests/faults/liberty_output_swap.patch``, which makes ``mcml::liberty::rising_edge`` take the complement output for the true one.
 The characteriser of a patched copy then files every delay under the other edge and writes the opposite ``timing_sense``, and ``liberty_check.py`` fails it because Y falls where the table says it rises; the same flow on an unpatched copy passes (``test_swapped_outputs_fail_the_check``).
 A swap in the characteriser's own probes does not get that far, because it times each output crossing in the direction that the cell's function gives.
 With Y and Y_N exchanged in the transient deck (``tests/faults/characterise_probe_swap.patch``) it finds the other edge's crossing and stops on a delay that is not positive (``test_swapped_probes_stop_the_characteriser``).
+
+Paths
+-----
+
+The tables are checked point by point above, but a library is used in paths, where each cell is driven by another.
+``scripts/path_check.py`` times four mcml_buf_1 in a row on the extracted netlist, Y to A and Y_N to A_N, as in the retiming path and the block (``doc/block.rst``).
+The first is driven by complementary straight ramps between VDD − ΔV and VDD, 100 ps from 20% to 80%, each wire of the last carries 25 fF, and VN comes from the configuration's fixture.
+It measures the delay from the input crossing to the last output crossing on both edges at a 2 ps step, and runs OpenSTA on the same row with the Liberty of each corner (``set_input_transition 0.1``, ``set_load 0.025``, ``report_checks -unconstrained``).
+A corner fails when STA is more than 10% shorter than the transistors, or when ``report_check_types -max_slew`` finds a violation, since every net of the row is driven by one mcml_buf_1 within its ``max_capacitance``.
+``tests/test_path_check.py`` runs it on the committed Liberty files, and on the files of commit 255fc56, whose slew index stopped at 300 ps (``tests/cases/path_check/lib_300ps``), which must fail.
+``MCML_JOBS=4 python3 scripts/path_check.py signoff/sg13g2_mcml.toml OUT`` gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - corner
+     - transistors, Y rise / fall (ns)
+     - OpenSTA, Y rise / fall (ns)
+     - STA against transistors
+     - STA, index to 300 ps (ns)
+   * - typ_1p20V_25C
+     - 3.555 / 3.522
+     - 3.761 / 3.732
+     - +5.8 / +6.0%
+     - 1.843 / 1.880
+   * - slow_1p08V_125C
+     - 4.056 / 4.019
+     - 4.210 / 4.178
+     - +3.8 / +4.0%
+     - 2.250 / 2.287
+   * - slow_1p08V_m40C
+     - 3.709 / 3.670
+     - 3.986 / 3.954
+     - +7.5 / +7.8%
+     - 1.488 / 1.521
+   * - fast_1p32V_m40C
+     - 3.177 / 3.146
+     - 3.405 / 3.378
+     - +7.2 / +7.4%
+     - 1.636 / 1.675
+
+STA comes out long at every corner, on the safe side, and no net breaks max_transition (the largest slew in the row is 2.37 ns at typical against 3.5 ns).
+With the index at 300 ps every net of the row broke max_transition, and STA extrapolated the delay of a buffer driven by a buffer from tables in which the delay falls with the input slew, so a middle stage came out at 221 to 525 ps at typical, while the row of four takes 3.56 ns on transistors.
 
 mcml_buf_1
 ----------
@@ -222,7 +233,7 @@ Delays and transitions are at 100 ps and 25 fF, A rising for the rise columns.
 The leakage is the static power of the cell, so it follows the stand-in's tail current until mcml_bias replaces it (21.0 to 32.3 µA over the corners and temperatures with the first stand-in, ``headroom_buf``).
 
 The sign-off's own checks of these views (``signoff run signoff/sg13g2_mcml.toml``) pass ``logic`` at every corner and ``liberty``, and in ``arcs`` the pin capacitances, the leakage states, the energies and every slew.
-Of its 80 delay items, 28 miss the 5% or 2 ps that ``arcs`` allows, for the reason below, and stand on ``signoff/pending`` with a reason that begins with ``tool:``.
+``arcs`` times each table at one grid point and at each sharp bend, 98 delay items in all, and 55 of them miss the 5% or 2 ps that it allows, for the reason below; they stand on ``signoff/pending`` with a reason that begins with ``tool:``.
 
 Single wire against the crossing
 --------------------------------
@@ -261,9 +272,10 @@ The A and A_N arcs of one output edge are equal, so each cell stands for two arc
      - 11.5 / −7.5 / 7.2 / −14.2
      - 11.9 / −7.6 / 7.3 / −12.7
 
-In the whole sign-off, signoff's single-wire rises lie 0.9 to 12.3% (5.0 to 37.1 ps) above the tables, and its falls from 11.7% (20.4 ps) below to 4.1% above.
+In the whole sign-off, signoff's single-wire rises lie from 1.6% below to 21.1% above the tables (−7.2 to +117.3 ps), and its falls from 15.8% below to 1.1% above (−73.3 to +5.3 ps).
+The gap grows with the input slew: at 750 ps and 50 fF, slow_1p08V_m40C, our own single edge puts the rising wire's 50% point 117.7 ps after the crossing.
 The skew above accounts for them: at 100 ps and 5 fF, typical, the table's fall of A to Y is 152.2 ps, the bench's skew is −14.2 ps, and signoff reads 139.7 ps.
-The arcs check allows 5% or 2 ps, whichever is larger, so it passes where the delay is long and fails at light loads and short slews.
+The arcs check allows 5% or 2 ps, whichever is larger, so it passes where the delay is long and fails at light loads and at the slews of the bend.
 The stretch row ``crossing_skew`` (±2 ps) records the gap, and its miss stands on ``signoff/pending``.
 
 Benches

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed once before any design work (findings R1 to R10), and a second reading of the plan and the specification found four more cases (C1 to C4).
-The review of the first frame and cell found D1 to D3, a later reading E1 to E6, the review of the stack study's choice F1 to F5, the review of the plan's change after it G1 to G5, two probes beside that review H1 to H3, and the review of the operating-point change J1 to J4.
+The review of the first frame and cell found D1 to D3, a later reading E1 to E6, the review of the stack study's choice F1 to F5, the review of the plan's change after it G1 to G5, two probes beside that review H1 to H3, the review of the operating-point change J1 to J4, and faults found in the committed views K1 onward.
 This table keeps each finding with the case that fails, how bad it is, what was done about it, and the test or run that covers it.
 A finding that nothing covers yet names its row on ``signoff/pending``.
 
@@ -320,3 +320,23 @@ One fresh reading of the change, with small threshold runs, found J1 to J4, and 
      - wrong results
      - The toggle row stays pending for rule-sized cells, and points are ranked by a schematic divider's toggle rate at both slow corners as well as by the one-level stage.
      - ``decide`` ranks the points that hold every rule by the buffer's floor and runs the schematic divider (``scripts/divider_probe.py``, 64 cycles with every half-cycle at 0.9·ΔV, 5 fF per wire) at both slow corners: 0.6 GHz at 0.35 V and 0.13 µm with LINEC140 on the clock, 0.125 and 0.15 GHz for today's library. ``tests/test_divider_probe.py`` fails a half-cycle at 0.899·ΔV, a missed and an extra toggle and a short or garbled waveform, and picks the highest passing frequency in both orders. The divider cell and its toggle bench are not built: ``sg13g2_mcml:spec:toggle``
+
+Faults found in the views
+-------------------------
+
+Each of these was found by using a committed view as a user would, and is covered by a test that fails on the view where it was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 20 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - The slew index stopped at 300 ps while a buffer's output transition reaches 3 ns, so STA timed four buffers in a row 43 to 60% short.
+     - wrong results
+     - Slews up to 3.5 ns.
+     - ``tests/test_path_check.py``

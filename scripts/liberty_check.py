@@ -20,7 +20,7 @@ MODELS = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 SPICEINIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
 
 # light load at a middle and at the shortest slew, and the heaviest point
-POINTS = ((0.100, 0.005), (0.020, 0.005), (0.300, 0.100))
+POINTS = ((0.100, 0.005), (0.020, 0.005), (3.500, 0.100))
 
 DELAY_LIMIT = 0.01
 TRANSITION_LIMIT = 0.01

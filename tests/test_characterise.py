@@ -210,6 +210,34 @@ def test_missing_grid_figure_fails(tcl):
     assert failed and "printed no 'y_n_t80_2'" in message
 
 
+# the slew index must reach the cell's own output transitions
+
+UNCOVERED = """
+set point {true_transition_1 1e-9 true_transition_2 1e-9 complement_transition_1 1e-9 complement_transition_2 1e-9}
+set points [dict create 0.100 [dict create 0.005 $point 0.100 $point] 3.500 [dict create 0.005 $point 0.100 $point]]
+dict set points [lindex $argv 0] 0.100 [lindex $argv 1] [lindex $argv 2]
+error [mcml::characterise::uncovered $points]
+"""
+
+
+@pytest.mark.parametrize("slew, figure, value, past", [
+    ("3.500", "complement_transition_2", "3.5001e-9", True),
+    ("3.500", "complement_transition_2", "3.4999e-9", False),
+    ("0.100", "true_transition_1", "3.5001e-9", True),
+    ("0.100", "true_transition_1", "3.5e-9", False),
+])
+def test_transition_past_the_largest_slew_is_found(tcl, slew, figure, value, past):
+    failed, message = outcome(tcl, UNCOVERED, slew, figure, value)
+    assert failed
+    assert (f"{figure} is 3.5001 ns at {slew} ns and 0.100 pF" in message) == past
+    assert ("is" in message) == past
+
+
+def test_grid_point_without_a_transition_fails(tcl):
+    failed, message = outcome(tcl, UNCOVERED.replace("complement_transition_2 1e-9}", "}"), "0.100", "x", "1")
+    assert failed and "complement_transition_2" in message
+
+
 # Liberty writer: which edge lands in which table
 
 LIBERTY = """
@@ -232,7 +260,7 @@ def liberty_arcs(text):
         for related, sense, tables in re.findall(
                 r'related_pin : "(\w+)";\s*timing_sense : (\w+);.*?\n(.*?)\n      \}', body, re.S):
             values = {kind: float(value) for kind, value in
-                      re.findall(r"(\w+) \(delay_5x5\) \{.*?\"(\S+)\" \\", tables, re.S)}
+                      re.findall(r"(\w+) \(delay_template\) \{.*?\"(\S+)\" \\", tables, re.S)}
             arcs[(related, pin)] = (sense, values)
     return arcs
 

@@ -29,7 +29,7 @@ def test_committed_liberty_is_read():
     assert {(arc["related"], arc["pin"], arc["sense"]) for arc in arcs} == {
         ("A", "Y", "positive_unate"), ("A_N", "Y", "negative_unate"),
         ("A", "Y_N", "negative_unate"), ("A_N", "Y_N", "positive_unate")}
-    assert len(arcs[0]["cell_rise"]) == 25
+    assert len(arcs[0]["cell_rise"]) == 35
 
 
 def test_small_liberty_is_read():
@@ -287,7 +287,7 @@ def test_tables_agree_with_single_edges(tmp_path, monkeypatch, capsys, extracted
 DRIVER = """\
 lappend auto_path [file join [pwd] tcl]
 package require mcml
-set mcml::characterise::slews {0.100}
+set mcml::characterise::slews {0.100 3.500}
 set mcml::characterise::loads {0.005 0.025}
 set mcml::liberty::specify_point {0 0}
 set argv [list . signoff/sg13g2_mcml.toml out]

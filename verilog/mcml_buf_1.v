@@ -11,10 +11,10 @@ module mcml_buf_1 (A, A_N, Y, Y_N);
   assign Y_N = valid ? ~(A) : 1'bx;
 
   specify
-    (A => Y) = (0.725, 0.710);
-    (A_N => Y) = (0.725, 0.710);
-    (A => Y_N) = (0.710, 0.725);
-    (A_N => Y_N) = (0.710, 0.725);
+    (A => Y) = (0.726, 0.710);
+    (A_N => Y) = (0.726, 0.710);
+    (A => Y_N) = (0.710, 0.726);
+    (A_N => Y_N) = (0.710, 0.726);
   endspecify
 endmodule
 `endcelldefine

@@ -5,7 +5,10 @@
 # ngspice run in its own folder; the runs go in parallel, one thread each.
 
 namespace eval mcml::characterise {
-    variable slews {0.020 0.050 0.100 0.200 0.300}
+    # The slews reach past the cell's own output transition at the largest
+    # load, because the next cell of a path sees that transition; the points
+    # between follow the bend of the delay near 0.5 ns (doc/characterisation.rst).
+    variable slews {0.020 0.100 0.300 0.500 0.750 1.500 3.500}
     variable loads {0.005 0.010 0.025 0.050 0.100}
 
     # output settled within this share of the swing
@@ -651,6 +654,10 @@ proc mcml::characterise::cell {cell corners swing fixture folder jobs} {
                         [dict get $results $corner_name static] $states $outputs $swing $vdd $load]
                 }
             }
+            set past [uncovered $points]
+            if {[llength $past]} {
+                error "characterise: $corner_name/[arc_name $arc]: [lindex $past 0], past the largest slew [lindex $slews end] ns of the index"
+            }
             dict set results $corner_name arcs [arc_name $arc] [dict create arc $arc points $points]
         }
     }
@@ -716,6 +723,24 @@ proc mcml::characterise::grid_point {text key arc static states outputs swing vd
         }
     }
     return $point
+}
+
+# The output transitions of a grid that lie past its largest slew, which
+# STA would have to extrapolate when this cell drives another.
+proc mcml::characterise::uncovered {points} {
+    set largest [lindex [dict keys $points] end]
+    set past {}
+    dict for {slew row} $points {
+        dict for {load point} $row {
+            foreach figure {true_transition_1 true_transition_2 complement_transition_1 complement_transition_2} {
+                set value [expr {[dict get $point $figure] * 1e9}]
+                if {$value > $largest} {
+                    lappend past [format "%s is %.4f ns at %s ns and %s pF" $figure $value $slew $load]
+                }
+            }
+        }
+    }
+    return $past
 }
 
 proc mcml::characterise::state_index {states state} {

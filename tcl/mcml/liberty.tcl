@@ -1,8 +1,9 @@
 # Liberty and Verilog views from the characteriser's results
 
 namespace eval mcml::liberty {
-    # the grid point whose delays go into the Verilog specify blocks
-    variable specify_point {2 2}
+    # the grid point whose delays go into the Verilog specify blocks, by
+    # index: 100 ps and 25 fF
+    variable specify_point {1 2}
 }
 
 proc mcml::liberty::number {value} {
@@ -17,7 +18,7 @@ proc mcml::liberty::row {values} {
     return "\"[join $text {, }]\""
 }
 
-# A 5 x 5 table of one figure of a grid; 'scale' turns SI into library units.
+# A table of one figure of a grid, slews by loads; 'scale' turns SI into library units.
 proc mcml::liberty::table {kind template points figure scale indent} {
     set rows {}
     dict for {slew row} $points {
@@ -59,10 +60,10 @@ proc mcml::liberty::timing {arc points input output} {
         "        related_pin : \"$input\";" \
         "        timing_sense : [expr {$positive ? "positive_unate" : "negative_unate"}];" \
         "        timing_type : combinational;"]
-    lappend lines {*}[table cell_rise delay_5x5 $points delay_$rise 1e9 8]
-    lappend lines {*}[table rise_transition delay_5x5 $points ${side}_transition_$rise 1e9 8]
-    lappend lines {*}[table cell_fall delay_5x5 $points delay_$fall 1e9 8]
-    lappend lines {*}[table fall_transition delay_5x5 $points ${side}_transition_$fall 1e9 8]
+    lappend lines {*}[table cell_rise delay_template $points delay_$rise 1e9 8]
+    lappend lines {*}[table rise_transition delay_template $points ${side}_transition_$rise 1e9 8]
+    lappend lines {*}[table cell_fall delay_template $points delay_$fall 1e9 8]
+    lappend lines {*}[table fall_transition delay_template $points ${side}_transition_$fall 1e9 8]
     lappend lines "      \}"
     return $lines
 }
@@ -75,8 +76,8 @@ proc mcml::liberty::internal_power {arc points input output} {
     set rise [rising_edge $arc $output]
     set fall [expr {3 - $rise}]
     set lines [list "      internal_power () \{" "        related_pin : \"$input\";"]
-    lappend lines {*}[table rise_power energy_5x5 $points energy_$rise 1e12 8]
-    lappend lines {*}[table fall_power energy_5x5 $points energy_$fall 1e12 8]
+    lappend lines {*}[table rise_power energy_template $points energy_$rise 1e12 8]
+    lappend lines {*}[table fall_power energy_template $points energy_$fall 1e12 8]
     lappend lines "      \}"
     return $lines
 }
@@ -124,8 +125,8 @@ proc mcml::liberty::header {corner slews loads} {
     }
     lappend lines "  slew_derate_from_library : 1;" \
         "  default_max_transition : [number [lindex $slews end]];"
-    foreach {template variable} {delay_5x5 input_net_transition energy_5x5 input_transition_time} {
-        set kind [expr {$template eq "delay_5x5" ? "lu_table_template" : "power_lut_template"}]
+    foreach {template variable} {delay_template input_net_transition energy_template input_transition_time} {
+        set kind [expr {$template eq "delay_template" ? "lu_table_template" : "power_lut_template"}]
         lappend lines "  $kind ($template) \{" \
             "    variable_1 : $variable;" \
             "    variable_2 : total_output_net_capacitance;" \

@@ -18,6 +18,7 @@ The frame is described in doc/frame.rst, the routed block in doc/block.rst, the 
 | Magic | layout, GDS and LEF |
 | KLayout (`$PYTHON_EXE` with the `klayout` module) | EXTBlock over the rppd loads, the block's GDS |
 | OpenROAD | placing and routing the block |
+| OpenSTA (`sta`) | timing a row of cells against the Liberty files (`scripts/path_check.py`) |
 | ngspice | characterisation, benches and study decks |
 | tclsh 8.6 with tcllib | CDL, site LEF, characterisation, Liberty and Verilog |
 | Python 3.11 or later with pytest and numpy | tests, and the TOML reader of the characteriser |
@@ -35,6 +36,7 @@ Until then the open items stand in signoff/pending, a row each with its reason.
 `make sizes` sizes every drawn cell anew with the sizing loop and writes sizes/CELL.tcl (doc/sizing.rst), in rounds until the sizes no longer move with the wiring of their own layout; `make views` runs the same loop into build/sizes, and the sign-off checks that the committed sizes are the ones it writes.
 `make views` builds the cells and their views without the sign-off. It runs `signoff extract` on each cell and characterises the extracted netlists on every core (`MCML_JOBS=N` sets fewer), printing the number of ngspice runs and their time.
 `make accuracy` checks every grid point of the rebuilt Liberty files against single edges that `scripts/liberty_check.py` simulates at a fine step (doc/characterisation.rst); the tests run the same check at three points of every corner.
+`python3 scripts/path_check.py signoff/sg13g2_mcml.toml OUT` times four mcml_buf_1 in a row on transistors and in OpenSTA at every corner, and fails when STA is more than 10% short or finds a max_transition violation (doc/characterisation.rst).
 `make block` places and routes the block of every drawn row cell with OpenROAD (doc/block.rst), and stops when OpenROAD finds a cell's LEF and Liberty pins unequal.
 `make commit-views` copies the rebuilt LEF, CDL, Liberty and Verilog over the committed ones after a change that moves them; the sign-off checks that the two agree.
 `scripts/run_deck.sh benches/study/NAME.sp` runs a study deck on the committed CDL with the kit's models, in its own folder under build/study.

@@ -80,6 +80,8 @@ That is about 60 ngspice seconds per cell and corner, so 16 cells stay inside th
 
 The Verilog model gives x on both output wires while any input pair has two equal wires, and the function otherwise.
 Its specify block takes the delays of the typical corner at 100 ps and 25 fF.
+VN is an input of the model with no function and no path, because the LEF and the Liberty have it as a pin and every netlist from the flow connects it.
+``tests/test_verilog.py`` elaborates the block's netlist (``block/netlist.tcl``) against the committed models in Icarus Verilog.
 
 Accuracy
 --------

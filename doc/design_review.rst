@@ -340,3 +340,8 @@ Each of these was found by using a committed view as a user would, and is covere
      - wrong results
      - Slews up to 3.5 ns.
      - ``tests/test_path_check.py``
+   * - K2
+     - The Verilog models had no VN port while the LEF and the Liberty have it, so the block's netlist failed to elaborate in Icarus Verilog.
+     - blocks simulation
+     - VN is an input of every model, with no function and no path.
+     - ``tests/test_verilog.py``

@@ -248,12 +248,16 @@ proc mcml::liberty::point {points index} {
 }
 
 # A Verilog model of a cell: x on every output while any input pair has two
-# equal wires, and the path delays of one grid point of one corner.
+# equal wires, and the path delays of one grid point of one corner. Bias
+# pins are inputs with no function and no path, as in the LEF and Liberty.
 proc mcml::liberty::verilog {cell result source} {
     variable specify_point
     set name [dict get $cell name]
     set pairs [dict get $cell pairs]
     set inputs [concat {*}$pairs]
+    if {[dict exists $cell bias]} {
+        lappend inputs {*}[dict get $cell bias]
+    }
     set outputs {}
     foreach output [dict get $cell outputs] {
         lappend outputs {*}[lrange $output 0 1]

@@ -19,6 +19,7 @@ The frame is described in doc/frame.rst, the routed block in doc/block.rst, the 
 | KLayout (`$PYTHON_EXE` with the `klayout` module) | EXTBlock over the rppd loads, the block's GDS |
 | OpenROAD | placing and routing the block |
 | OpenSTA (`sta`) | timing a row of cells against the Liberty files (`scripts/path_check.py`) |
+| Icarus Verilog | elaborating the block's netlist against the Verilog models |
 | ngspice | characterisation, benches and study decks |
 | tclsh 8.6 with tcllib | CDL, site LEF, characterisation, Liberty and Verilog |
 | Python 3.11 or later with pytest and numpy | tests, and the TOML reader of the characteriser |

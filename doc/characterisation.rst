@@ -5,8 +5,7 @@ The Liberty and Verilog views of every drawn cell come from our own ngspice runs
 ``make views`` extracts each cell and then runs ``tclsh scripts/characterise.tcl . signoff/sg13g2_mcml.toml build``, which writes ``build/lib/sg13g2_mcml_CORNER.lib`` for each corner of the locked specification and ``build/verilog/CELL.v``.
 ``make commit-views`` copies them to ``lib/`` and ``verilog/``, and the sign-off's ``rebuilt`` check compares the committed copies with a fresh build.
 Since signoff times every arc on one wire and our tables are timed at the differential crossing, signoff cannot check the delays, so a second program of our own checks them against single edges at a fine time step (see Accuracy below).
-The figures below were measured on mcml_buf_1 as it stood at commit 24d2c6b (28 sites, VN from the first stand-in, a diode-connected tail copy fed by 50 µA).
-The buffer has since been rebuilt with the shifter of the level-shift study and VN from the replica stand-in (``doc/stack.rst``), then resized by the sizing loop (``doc/sizing.rst``), and its committed Liberty comes from the same method on the rebuilt cell; ``test_tables_agree_with_single_edges`` checks it at three points of every corner.
+The figures below are of the committed mcml_buf_1, sized by the sizing loop (``doc/sizing.rst``) with VN from the replica stand-in (``doc/stack.rst``), except where a table says otherwise.
 
 How a cell is measured
 ----------------------
@@ -179,8 +178,8 @@ With the index at 300 ps every net of the row broke max_transition, and STA extr
 mcml_buf_1
 ----------
 
-The tables below come from the committed ``lib/sg13g2_mcml_CORNER.lib`` (``make views``).
-Delays and transitions are at 100 ps and 25 fF, A rising for the rise columns.
+The figures below are copied from the committed ``lib/sg13g2_mcml_CORNER.lib`` (``make views``).
+Delays and transitions are at 100 ps and 25 fF, A rising for the rise columns, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -192,47 +191,47 @@ Delays and transitions are at 100 ps and 25 fF, A rising for the rise columns.
      - slow_1p08V_m40C
      - fast_1p32V_m40C
    * - delay A to Y, rise / fall (ps)
-     - 309.5 / 305.3
-     - 345.5 / 341.2
-     - 345.2 / 339.0
-     - 276.7 / 272.9
+     - 725.6 / 710.2
+     - 798.5 / 781.9
+     - 796.0 / 779.9
+     - 657.5 / 644.0
    * - transition of Y, rise / fall (ps)
-     - 599.3 / 601.2
-     - 663.3 / 678.7
-     - 653.5 / 649.9
-     - 541.0 / 534.1
+     - 1132.2 / 1253.2
+     - 1255.6 / 1411.3
+     - 1238.6 / 1343.0
+     - 1022.4 / 1124.4
    * - delay at 20 ps and 5 fF, rise (ps)
-     - 188.3
-     - 202.8
-     - 216.7
-     - 172.8
-   * - delay at 300 ps and 100 fF, rise (ps)
-     - 850.9
-     - 951.0
-     - 916.7
-     - 763.7
+     - 574.1
+     - 624.3
+     - 630.7
+     - 525.8
+   * - delay at 3.5 ns and 100 fF, rise (ps)
+     - 1250.3
+     - 1406.1
+     - 1326.9
+     - 1121.7
    * - capacitance of A / A_N (fF)
-     - 24.04 / 23.97
-     - 24.33 / 24.27
-     - 22.47 / 22.37
-     - 24.46 / 24.38
+     - 72.71 / 72.05
+     - 71.48 / 70.82
+     - 71.74 / 71.07
+     - 74.46 / 73.79
    * - capacitance of VN (fF)
-     - 109.8
-     - 107.1
-     - 110.6
-     - 114.8
+     - 76.45
+     - 73.62
+     - 77.95
+     - 80.19
    * - leakage (µW)
-     - 39.8
-     - 34.9
-     - 28.4
-     - 46.9
+     - 28.9
+     - 23.5
+     - 23.7
+     - 35.2
    * - internal energy per edge at 25 fF, rise / fall (fJ)
-     - −35.7 / −36.3
+     - −35.7 / −36.2
      - −28.9 / −29.4
-     - −29.0 / −29.4
-     - −43.3 / −43.9
+     - −28.9 / −29.4
+     - −43.3 / −43.8
 
-The leakage is the static power of the cell, so it follows the stand-in's tail current until mcml_bias replaces it (21.0 to 32.3 µA over the corners and temperatures with the first stand-in, ``headroom_buf``).
+The leakage is VDD times the cell's whole supply current, the tail's and the follower's, so it follows the stand-in's tail current until mcml_bias replaces it.
 
 The sign-off's own checks of these views (``signoff run signoff/sg13g2_mcml.toml``) pass ``logic`` at every corner and ``liberty``, and in ``arcs`` the pin capacitances, the leakage states, the energies and every slew.
 ``arcs`` times each table at one grid point and at each sharp bend, 98 delay items in all, and 55 of them miss the 5% or 2 ps that it allows, for the reason below; they stand on ``signoff/pending`` with a reason that begins with ``tool:``.
@@ -259,24 +258,24 @@ The A and A_N arcs of one output edge are equal, so each cell stands for two arc
      - slow_1p08V_m40C
      - fast_1p32V_m40C
    * - 5 fF, Y rise / Y fall / Y_N rise / Y_N fall (ps)
-     - 24.4 / −14.2 / 17.7 / −18.5
-     - 26.8 / −17.0 / 19.4 / −22.2
-     - 26.6 / −15.9 / 19.7 / −20.4
-     - 23.1 / −12.3 / 17.0 / −15.8
+     - 32.2 / −39.0 / 31.1 / −39.1
+     - 43.0 / −53.5 / 41.9 / −53.4
+     - 28.0 / −32.0 / 26.4 / −32.7
+     - 28.2 / −33.9 / 27.1 / −34.0
    * - 25 fF
-     - 21.7 / −17.8 / 16.3 / −23.0
-     - 25.4 / −21.3 / 19.2 / −27.2
-     - 21.6 / −17.5 / 16.2 / −22.5
-     - 20.4 / −16.8 / 15.5 / −21.3
+     - 28.0 / −31.3 / 26.6 / −32.1
+     - 39.1 / −45.8 / 38.0 / −46.1
+     - 24.0 / −25.1 / 22.2 / −26.5
+     - 23.9 / −26.3 / 22.6 / −27.0
    * - 100 fF
-     - 13.2 / −8.7 / 8.4 / −14.9
-     - 16.7 / −12.6 / 12.1 / −20.4
-     - 11.5 / −7.5 / 7.2 / −14.2
-     - 11.9 / −7.6 / 7.3 / −12.7
+     - 13.9 / −23.7 / 22.5 / −35.8
+     - 16.8 / −37.1 / 34.9 / −59.3
+     - 4.2 / −19.6 / 19.1 / −38.4
+     - 14.3 / −18.9 / 17.9 / −25.8
 
 In the whole sign-off, signoff's single-wire rises lie from 1.6% below to 21.1% above the tables (−7.2 to +117.3 ps), and its falls from 15.8% below to 1.1% above (−73.3 to +5.3 ps).
 The gap grows with the input slew: at 750 ps and 50 fF, slow_1p08V_m40C, our own single edge puts the rising wire's 50% point 117.7 ps after the crossing.
-The skew above accounts for them: at 100 ps and 5 fF, typical, the table's fall of A to Y is 152.2 ps, the bench's skew is −14.2 ps, and signoff reads 139.7 ps.
+The skew above accounts for them: at 100 ps and 5 fF, typical, the table's fall of A to Y is 513.8 ps, the bench's skew is −39.0 ps, and a single edge of ``liberty_check.py`` timed on the two wires gives 472.9 ps.
 The arcs check allows 5% or 2 ps, whichever is larger, so it passes where the delay is long and fails at light loads and at the slews of the bend.
 The stretch row ``crossing_skew`` (±2 ps) records the gap, and its miss stands on ``signoff/pending``.
 
@@ -297,70 +296,70 @@ The figures below are from the whole sign-off (``signoff run signoff/sg13g2_mcml
      - fast_1p32V_m40C
      - status
    * - ``swing_buf.dv`` (swing_buf, ≥ 0.25 V)
-     - 0.302
-     - 0.325
-     - 0.256
-     - 0.293
+     - 0.300
+     - 0.300
+     - 0.299
+     - 0.300
      - met
    * - ``swing_buf.vth_margin`` (swing_below_threshold, ≥ 0 V)
-     - 0.119
-     - 0.077
-     - 0.232
-     - 0.120
+     - 0.126
+     - 0.109
+     - 0.192
+     - 0.117
      - met
    * - ``noise_margin.nm0_ratio`` (nm0, ≥ 0.4)
-     - 0.451
-     - 0.380
-     - 0.500
-     - 0.505
-     - missed at slow_1p08V_125C
+     - 0.494
+     - 0.401
+     - 0.587
+     - 0.559
+     - met
    * - ``noise_margin.nm1_ratio`` (nm1, ≥ 0.4)
-     - 0.463
-     - 0.394
-     - 0.508
-     - 0.517
-     - missed at slow_1p08V_125C
+     - 0.509
+     - 0.416
+     - 0.597
+     - 0.574
+     - met
    * - ``gain.av`` (gain, stretch, ≥ 2.4)
-     - 2.76
-     - 2.34
-     - 3.16
-     - 3.12
-     - missed at slow_1p08V_125C
+     - 3.26
+     - 2.58
+     - 4.28
+     - 3.89
+     - met
    * - ``cmrr.ratio`` (cmrr, ≥ 20)
-     - 627
-     - 430
-     - 668
-     - 865
+     - 799
+     - 544
+     - 890
+     - 1131
      - met
    * - ``headroom_buf.tail_mv`` (headroom_buf_tail, ≥ 50 mV)
-     - 235.4
-     - 106.0
-     - 34.1
-     - 383.7
-     - missed at slow_1p08V_m40C
+     - 292.7
+     - 190.6
+     - 67.7
+     - 426.9
+     - met
    * - ``headroom_buf.series_mv``
-     - 220.7
-     - 164.5
-     - 305.5
-     - 242.6
+     - 207.9
+     - 142.9
+     - 293.6
+     - 235.9
      - met (own row, ≥ 50 mV)
    * - ``headroom_buf.sink_mv``
-     - 656.6
-     - 508.1
-     - 511.0
-     - 805.6
+     - 729.0
+     - 612.1
+     - 568.0
+     - 858.3
      - met (own row, ≥ 50 mV)
    * - ``headroom_buf.pair_mv`` (ON pair device)
-     - 34.7
-     - −34.5
-     - 165.8
-     - 60.2
+     - −0.2
+     - −58.1
+     - 98.1
+     - 23.7
      - reported
    * - ``ring.period_ps`` (ring, stretch, ≤ 384 ps)
-     - 2658
-     - 3037
-     - 2817
-     - 2381
+     - 8422
+     - 9802
+     - 8571
+     - 7419
      - missed at every corner
    * - ``ring.inv_period_ps`` (sg13g2_inv_1 ring at fan-out 1)
      - 238.9
@@ -369,15 +368,15 @@ The figures below are from the whole sign-off (``signoff run signoff/sg13g2_mcml
      - 155.9
      - reported
    * - ``crossover.crossover_ghz`` (crossover, stretch, ≤ 4.5 GHz)
-     - 2.21
-     - 2.37
-     - 1.93
-     - 2.17
+     - 1.61
+     - 1.60
+     - 1.61
+     - 1.63
      - met
 
 Both input states give the same values to the digits shown, and so do both stored states of the noise-margin bench.
-The project's own rows run ``headroom_buf`` at −40, 25 and 125 °C at every corner: at ss, 1.08 V the tail keeps 34.1, 61.0 and 106.0 mV, so the 50 mV rows miss cold (finding F1), while the typical and fast corners keep 208 mV or more.
-With 30 mismatch samples at the typical corner, ``nm0_ratio`` ranges from 0.426 to 0.475 (stretch row ``nm0_mismatch``, met).
+The project's own rows run ``headroom_buf`` at −40, 25 and 125 °C at every corner: at ss, 1.08 V the tail keeps 67.7, 113.4 and 190.6 mV, and the typical and fast corners keep 248 mV or more; the series device keeps 76.4 mV or more, least at ff, 1.32 V, 125 °C.
+With 30 mismatch samples, ``nm0_ratio`` ranges from 0.476 to 0.518 at the typical corner (stretch row ``nm0_mismatch``, met) and from 0.382 to 0.423 at slow_1p08V_125C (stretch row ``nm0_mismatch_slow``, missed and listed on ``signoff/pending``).
 
 The NM bench and the study of the gain that 0.4·ΔV needs are described in ``doc/noise_margin.rst``.
 ``swing_buf``, ``headroom_buf`` and the noise-margin bench read device operating points from probe copies of the cell's devices, driven from the cell's own nodes, since signoff renumbers the devices of an extracted netlist.
@@ -387,6 +386,7 @@ Hand checks
 -----------
 
 Every figure that signoff does not simulate again is set beside a hand calculation or a second simulation in a test, tightly enough to catch a factor of two or a swapped edge.
+The results of the VN capacitance, ring period, power crossover and noise margin rows are of the buffer of commit 24d2c6b; the tests run the same comparisons on the committed cell.
 
 .. list-table::
    :header-rows: 1
@@ -397,10 +397,10 @@ Every figure that signoff does not simulate again is set beside a hand calculati
      - result
    * - Liberty delay and transition
      - single edges from a settled state at a converged step, on the extracted cell, at three points of every corner with both edges of every arc, and the sign of the output pair after each edge (``tests/test_liberty_check.py``); a second test writes known values for each edge and checks which table each lands in, for a following and an inverting arc (``tests/test_characterise.py``)
-     - within 0.12% (delay) and 0.14% (transition); limits 1%
+     - within 0.40% (delay) and 0.38% (transition) at every grid point (``make accuracy``); limits 1%
    * - pin capacitance
      - the same runs, charge of the input source integrated with numpy over the edge, over ΔV
-     - within 0.05%; limit 2%
+     - within 0.01%; limit 2%
    * - VN capacitance
      - charge of a 10 mV step of VN through the probe source, over the step (``tests/test_characterise.py``)
      - 110.9 fF against 109.8 fF at typical; limit 2%
@@ -413,3 +413,6 @@ Every figure that signoff does not simulate again is set beside a hand calculati
    * - noise margin
      - the closed form of ``doc/noise_margin.rst`` on a square-law stand-in of known gain, and on the schematic at its measured gain (``tests/test_noise_margin.py``)
      - within 2% on the stand-in, 8 to 11% below the square law on the schematic
+   * - delay of a path
+     - four mcml_buf_1 in a row on the extracted netlist against OpenSTA on the Liberty (``tests/test_path_check.py``)
+     - STA 3.8 to 7.8% long; limit 10% short

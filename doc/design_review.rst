@@ -345,3 +345,8 @@ Each of these was found by using a committed view as a user would, and is covere
      - blocks simulation
      - VN is an input of every model, with no function and no path.
      - ``tests/test_verilog.py``
+   * - K3
+     - doc/characterisation.rst, doc/frame.rst and doc/stack.rst gave the figures of earlier builds of mcml_buf_1 as those of the committed cell.
+     - misleads users
+     - Figures copied from the committed views and the sign-off.
+     - no test; documents are read, not checked

@@ -272,7 +272,8 @@ copy           offset (mV)     current (µA)  sink (mV)
 
 The copy is SW48 at a 32nd of its width with the follower 1.7 times wider: 8 fingers of 1.27 µm at L = 1 µm on a 0.6 µm sink, 1.37 to 1.65 µA, against 6 µA for the tied S4 before (finding F5).
 Its follower's fingers come in pairs, because ``mcml::shifter`` takes the output from both outer strips, and each finger is a multiple of 10 nm, because Magic centres it on the 5 nm grid (a width of 1.275 µm left three source strips unconnected, and LVS saw it).
-Eight fingers do not fit beside the series device in 28 sites, so the buffer is now 40 sites wide (19.20 by 18.48 µm, 354.8 µm²); a layout that puts the tail under the follower would take most of that back.
+Eight fingers do not fit beside the series device in 28 sites, so the buffer was then 40 sites wide (19.20 by 18.48 µm, 354.8 µm²); a layout that puts the tail under the follower would take most of that back.
+The sized buffer is 62 sites wide (``doc/sizing.rst``).
 
 The loads are now six segments of 0.5 by 3 µm, 10.0 kΩ at typical resistors, the replica's, so that the swing is the library's at every corner.
 ``signoff run signoff/sg13g2_mcml.toml`` judges the extracted buffer with VN from the stand-in; the figures below come from its benches.

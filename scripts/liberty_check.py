@@ -283,9 +283,14 @@ def deck(run, step):
 
 
 def simulate(run, step, folder):
+    return run_ngspice(deck(run, step), folder)
+
+
+def run_ngspice(text, folder):
+    """One deck in its own folder, one thread, and the waves it writes to waves.txt."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\n" + SPICEINIT.read_text())
-    (folder / "run.sp").write_text(deck(run, step))
+    (folder / "run.sp").write_text(text)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
@@ -561,6 +566,33 @@ def input_levels(cell, inputs, vdd):
     return found.pop()
 
 
+def selected_corners(config, names):
+    corners = config["corner"]
+    if names:
+        corners = [corner for corner in corners if corner["name"] in names]
+        if len(corners) != len(names):
+            raise CheckError(f"unknown corner among {names}")
+    return corners
+
+
+def job_count():
+    jobs = os.environ.get("MCML_JOBS", str(os.cpu_count() or 1))
+    if not jobs.isdigit() or int(jobs) < 1:
+        raise CheckError(f"MCML_JOBS must be a whole number of at least 1, not '{jobs}'")
+    return int(jobs)
+
+
+def liberty_file(corner, lib_dir=None):
+    """The corner's one Liberty file, from the configuration or by name from lib_dir."""
+    libs = corner.get("lib", [])
+    if len(libs) != 1:
+        raise CheckError(f"corner {corner['name']} needs one Liberty file, has {len(libs)}")
+    path = Path(lib_dir) / Path(libs[0]).name if lib_dir else ROOT / libs[0]
+    if not path.exists():
+        raise CheckError(f"no Liberty file {path}")
+    return path
+
+
 def parse_points(text):
     if text == "all":
         return "all"
@@ -586,26 +618,13 @@ def main(arguments=None):
     try:
         config = configuration(options.config)
         points = parse_points(options.points)
-        corners = config["corner"]
-        if options.corner:
-            corners = [corner for corner in corners if corner["name"] in options.corner]
-            if len(corners) != len(options.corner):
-                raise CheckError(f"unknown corner among {options.corner}")
-        jobs = os.environ.get("MCML_JOBS", str(os.cpu_count() or 1))
-        if not jobs.isdigit() or int(jobs) < 1:
-            raise CheckError(f"MCML_JOBS must be a whole number of at least 1, not '{jobs}'")
-        jobs = int(jobs)
+        corners = selected_corners(config, options.corner)
+        jobs = job_count()
         fixture = config.get("library", {}).get("fixture", "")
         cells = cells_of(config, options.netlists)
         runs, wanted = {}, []
         for corner in corners:
-            libs = corner.get("lib", [])
-            if len(libs) != 1:
-                raise CheckError(f"corner {corner['name']} needs one Liberty file, has {len(libs)}")
-            path = Path(options.lib_dir) / Path(libs[0]).name if options.lib_dir else ROOT / libs[0]
-            if not path.exists():
-                raise CheckError(f"no Liberty file {path}")
-            library = parse_liberty(path.read_text())
+            library = parse_liberty(liberty_file(corner, options.lib_dir).read_text())
             for cell in cells:
                 more_runs, more_wanted = plan(library, cell, corner, points, fixture)
                 runs.update(more_runs)

@@ -4,12 +4,13 @@ python3 scripts/path_check.py CONFIG OUT [--corner NAME] [--lib-dir DIR] [--netl
 """
 
 import argparse
-import os
 import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 import liberty_check as check
 from liberty_check import CheckError
@@ -34,7 +35,7 @@ SETTLED = 0.005
 # STA may time the path this much shorter than the transistors
 SHORT_LIMIT = 0.10
 
-RUN_SECONDS = 900
+STA_SECONDS = 300
 
 
 # Transistor run
@@ -74,26 +75,8 @@ def deck(corner, netlist, ports, fixture, low, high):
     return "\n".join(lines) + "\n"
 
 
-def simulate(text, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + check.SPICEINIT.read_text())
-    (folder / "run.sp").write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                              timeout=RUN_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"{folder}: ngspice did not finish in {RUN_SECONDS} s") from None
-    output = done.stdout + done.stderr
-    (folder / "run.log").write_text(output)
-    if done.returncode != 0 or re.search(r"^\s*error", output, re.I | re.M):
-        raise CheckError(f"{folder}: ngspice failed, see run.log")
-    return check.read_waves(folder / "waves.txt")
-
-
 def level_at(time, wave, at):
-    return float(check.np.interp(at * 1e-9, time, wave))
+    return float(np.interp(at * 1e-9, time, wave))
 
 
 def measure(waves, swing):
@@ -122,7 +105,7 @@ def measure(waves, swing):
 
 def transistor_delays(corner, cell, fixture, folder):
     low, high = check.input_levels(cell, ["A", "A_N"], float(corner["vdd"]))
-    waves = simulate(deck(corner, cell["netlist"], cell["ports"], fixture, low, high), folder)
+    waves = check.run_ngspice(deck(corner, cell["netlist"], cell["ports"], fixture, low, high), folder)
     return measure(waves, high - low)
 
 
@@ -164,11 +147,11 @@ def run_sta(library, folder):
     (folder / "row.tcl").write_text(sta_script(Path(library).resolve()))
     try:
         done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "row.tcl"], cwd=folder,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=RUN_SECONDS)
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=STA_SECONDS)
     except FileNotFoundError:
         raise CheckError("sta (OpenSTA) is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise CheckError(f"{folder}: sta did not finish in {RUN_SECONDS} s") from None
+        raise CheckError(f"{folder}: sta did not finish in {STA_SECONDS} s") from None
     output = done.stdout + done.stderr
     (folder / "sta.log").write_text(output)
     if done.returncode != 0:
@@ -208,16 +191,6 @@ def parse_sta(text):
     return {edge: values[0] for edge, values in arrivals.items()}, violators
 
 
-def liberty_of(corner, lib_dir=None):
-    libs = corner.get("lib", [])
-    if len(libs) != 1:
-        raise CheckError(f"corner {corner['name']} needs one Liberty file, has {len(libs)}")
-    path = Path(lib_dir) / Path(libs[0]).name if lib_dir else ROOT / libs[0]
-    if not path.exists():
-        raise CheckError(f"no Liberty file {path}")
-    return path
-
-
 # Judgement
 
 def judge(corner, transistors, sta, violators):
@@ -248,14 +221,8 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         config = check.configuration(options.config)
-        corners = config["corner"]
-        if options.corner:
-            corners = [corner for corner in corners if corner["name"] in options.corner]
-            if len(corners) != len(options.corner):
-                raise CheckError(f"unknown corner among {options.corner}")
-        jobs = os.environ.get("MCML_JOBS", str(os.cpu_count() or 1))
-        if not jobs.isdigit() or int(jobs) < 1:
-            raise CheckError(f"MCML_JOBS must be a whole number of at least 1, not '{jobs}'")
+        corners = check.selected_corners(config, options.corner)
+        jobs = check.job_count()
         fixture = config.get("library", {}).get("fixture", "")
         cells = [cell for cell in check.cells_of(config, options.netlists) if cell["name"] == CELL]
         if not cells:
@@ -263,14 +230,14 @@ def main(arguments=None):
         cell = cells[0]
         out = Path(options.out)
 
-        libraries = {corner["name"]: liberty_of(corner, options.lib_dir) for corner in corners}
+        libraries = {corner["name"]: check.liberty_file(corner, options.lib_dir) for corner in corners}
 
         def one(corner):
             transistors = transistor_delays(corner, cell, fixture, out / corner["name"] / "transistors")
             sta, violators = run_sta(libraries[corner["name"]], out / corner["name"] / "sta")
             return judge(corner["name"], transistors, sta, violators)
 
-        with ThreadPoolExecutor(max_workers=int(jobs)) as pool:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
             results = list(pool.map(one, corners))
     except CheckError as error:
         print(f"path_check: {error}", file=sys.stderr)

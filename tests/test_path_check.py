@@ -1,4 +1,3 @@
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -144,7 +143,7 @@ def transistors(tmp_path_factory):
     cell = [cell for cell in liberty_check.cells_of(config, ROOT / "build" / "extracted")
             if cell["name"] == path.CELL][0]
     folder = tmp_path_factory.mktemp("path_check")
-    jobs = int(os.environ.get("MCML_JOBS", os.cpu_count() or 1))
+    jobs = liberty_check.job_count()
 
     def one(corner):
         return corner, path.transistor_delays(corner, cell, config["library"]["fixture"],
@@ -158,7 +157,7 @@ def sta_rows(transistors, lib_dir, name):
     delays, folder = transistors
     rows, slew_rows = [], []
     for corner, measured in delays:
-        sta, violators = path.run_sta(path.liberty_of(corner, lib_dir), folder / corner["name"] / name)
+        sta, violators = path.run_sta(liberty_check.liberty_file(corner, lib_dir), folder / corner["name"] / name)
         more_rows, more_slews = path.judge(corner["name"], measured, sta, violators)
         rows += more_rows
         slew_rows += more_slews
